@@ -1,0 +1,25 @@
+Channel gap in test mode, 1 MOhm resistor
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/channel.spice
+.param vdd=5 vddl=1.8 test_level={vdd}
+.include channel_tb.spice
+
+* capacitor 20 mV above VLO, CH low
+.ic v(xchan.vcap)=1.62 v(xchan.xlatch.q)=0
+
+.save v(ch) v(xflag) v(xchan.vg) v(vref) v(xchan.xswitch.rt) v(sens_p) v(vddl) i(vdd) i(vddl)
+.tran 0.2u 14m 0 2u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let vg = v(xchan.vg)
+let sens_n = v(xchan.xswitch.rt)
+let idd = -i(vdd) - i(vddl)
+let iwire = 0 * idd
+wrdata gap.dat v(ch) v(xflag) vg v(vref) sens_n v(sens_p) v(vddl) idd iwire
+.endc
+
+.end

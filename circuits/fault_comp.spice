@@ -1,0 +1,243 @@
+* Fault comparators, both polarities
+
+.subckt fault_comp vdd vss vref vg ib_n ib_p lo_edge hi_edge fault_n fault_p
+
+* Take the NMOS side bias in twelve units
+xmndn1 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ unit, 83 nA each
+xmndn2 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndn3 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndn4 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndn5 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndn6 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndn7 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndn8 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndn9 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndn10 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndn11 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndn12 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* Take the PMOS side bias in twelve units
+xmndp1 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ unit, 83 nA each
+xmndp2 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndp3 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndp4 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndp5 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndp6 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndp7 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndp8 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndp9 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndp10 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndp11 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmndp12 ib_p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* Divide by 144 with a stack of twelve units
+xmnsn1 pith ib_n mnsn_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ each unit at 1/12 of the diode current
+xmnsn2 mnsn_1 ib_n mnsn_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsn3 mnsn_2 ib_n mnsn_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsn4 mnsn_3 ib_n mnsn_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsn5 mnsn_4 ib_n mnsn_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsn6 mnsn_5 ib_n mnsn_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsn7 mnsn_6 ib_n mnsn_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsn8 mnsn_7 ib_n mnsn_8 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsn9 mnsn_8 ib_n mnsn_9 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsn10 mnsn_9 ib_n mnsn_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsn11 mnsn_10 ib_n mnsn_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsn12 mnsn_11 ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* Mirror Ith into the NMOS replica
+xmpin pith pith vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ long, 7 nA in weak inversion
+xmpon dn pith vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ matches mpin
+
+* NMOS replica, drain lifted by a follower
+* Lift the replica drain about one Vgs above VE_N so that its Vds and DIBL are close to the follower's.
+xmrn dn ven vref vref sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2 $ copy of the hold follower, body on source
+xmfn vdd dn ven ven sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ isolated p-well, keeps the lift small
+xmbn ven ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 83 nA follower bias
+
+* Divide by 144 into the PMOS replica
+xmnsp1 dp ib_p mnsp_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ each unit at 1/12 of the diode current
+xmnsp2 mnsp_1 ib_p mnsp_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsp3 mnsp_2 ib_p mnsp_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsp4 mnsp_3 ib_p mnsp_4 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsp5 mnsp_4 ib_p mnsp_5 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsp6 mnsp_5 ib_p mnsp_6 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsp7 mnsp_6 ib_p mnsp_7 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsp8 mnsp_7 ib_p mnsp_8 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsp9 mnsp_8 ib_p mnsp_9 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsp10 mnsp_9 ib_p mnsp_10 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsp11 mnsp_10 ib_p mnsp_11 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnsp12 mnsp_11 ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+
+* PMOS replica, drain lowered by a follower
+xmrp dp vep vref vref sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2 $ copy of the hold follower, body on source
+xmfp vss dp vep vep sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 ps=17.2 $ own n-well
+xmnrp pbp ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 83 nA reference
+xmpdp pbp pbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmpup vep pbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 83 nA follower bias
+
+* Comparator N, VG below VE_N
+xmntn1 tailn ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 0.5 uA tail
+xmntn2 tailn ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmntn3 tailn ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmntn4 tailn ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmntn5 tailn ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmntn6 tailn ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmin1 an vg tailn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=3 ad=6 as=6 pd=21.2 ps=21.2 $ input pair, area for offset against VG load
+xmin2 o1n ven tailn vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=3 ad=6 as=6 pd=21.2 ps=21.2
+xmln1 an an vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ long load, low gm against the pair
+xmln2 o1n an vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmsn1 o2n o1n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ two load units, zero systematic offset
+xmsn2 o2n o1n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnkn1 o2n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 0.5 uA, equals the tail
+xmnkn2 o2n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnkn3 o2n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnkn4 o2n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnkn5 o2n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnkn6 o2n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmirn1n rbn o2n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmirn1p rbn o2n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmirn2n rawn rbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmirn2p rawn rbn vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* Comparator P, VG above VE_P
+xmntp1 tailp ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 0.5 uA tail
+xmntp2 tailp ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmntp3 tailp ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmntp4 tailp ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmntp5 tailp ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmntp6 tailp ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmip1 ap vep tailp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=3 ad=6 as=6 pd=21.2 ps=21.2 $ input pair, area for offset against VG load
+xmip2 o1p vg tailp vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=3 ad=6 as=6 pd=21.2 ps=21.2
+xmlp1 ap ap vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ long load, low gm against the pair
+xmlp2 o1p ap vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmsp1 o2p o1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ two load units, zero systematic offset
+xmsp2 o2p o1p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=12 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnkp1 o2p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 0.5 uA, equals the tail
+xmnkp2 o2p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnkp3 o2p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnkp4 o2p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnkp5 o2p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmnkp6 o2p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xmirp1n rbp o2p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmirp1p rbp o2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmirp2n rawp rbp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmirp2p rawp rbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* An operating point can leave these flops metastable. Each holds a valid verdict from its first clock edge on.
+
+* Buffer the lo_edge clock
+xminc1n ckb_n lo_edge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xminc1p ckb_n lo_edge vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xminc2n ck_n ckb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xminc2p ck_n ckb_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* Master, transparent while lo_edge is low
+xmtn1n rawn ckb_n m1_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtn1p rawn ck_n m1_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xminm1n m2_n m1_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xminm1p m2_n m1_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xminm2n m3_n m2_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ weak keeper
+xminm2p m3_n m2_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtn2n m3_n ck_n m1_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtn2p m3_n ckb_n m1_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* Slave, takes the master at the rising edge
+xmtn3n m2_n ck_n s1_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtn3p m2_n ckb_n s1_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmins1n s2_n s1_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmins1p s2_n s1_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmins2n s3_n s2_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ weak keeper
+xmins2p s3_n s2_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtn4n s3_n ckb_n s1_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtn4p s3_n ck_n s1_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xminon fault_n s1_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xminop fault_n s1_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* Buffer the hi_edge clock
+xmipc1n ckb_p hi_edge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmipc1p ckb_p hi_edge vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmipc2n ck_p ckb_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmipc2p ck_p ckb_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* Master, transparent while hi_edge is low
+xmtp1n rawp ckb_p m1_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtp1p rawp ck_p m1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmipm1n m2_p m1_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmipm1p m2_p m1_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmipm2n m3_p m2_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ weak keeper
+xmipm2p m3_p m2_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtp2n m3_p ck_p m1_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtp2p m3_p ckb_p m1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* Slave, takes the master at the rising edge
+xmtp3n m2_p ck_p s1_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtp3p m2_p ckb_p s1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmips1n s2_p s1_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmips1p s2_p s1_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmips2n s3_p s2_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ weak keeper
+xmips2p s3_p s2_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtp4n s3_p ckb_p s1_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmtp4p s3_p ck_p s1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmipon fault_p s1_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmipop fault_p s1_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* Wire loads
+cw_ib_n ib_n vss 10f
+cw_ib_p ib_p vss 10f
+cw_mnsn_1 mnsn_1 vss 5f
+cw_mnsn_2 mnsn_2 vss 5f
+cw_mnsn_3 mnsn_3 vss 5f
+cw_mnsn_4 mnsn_4 vss 5f
+cw_mnsn_5 mnsn_5 vss 5f
+cw_mnsn_6 mnsn_6 vss 5f
+cw_mnsn_7 mnsn_7 vss 5f
+cw_mnsn_8 mnsn_8 vss 5f
+cw_mnsn_9 mnsn_9 vss 5f
+cw_mnsn_10 mnsn_10 vss 5f
+cw_mnsn_11 mnsn_11 vss 5f
+cw_pith pith vss 5f
+cw_dn dn vss 10f
+cw_ven ven vss 10f
+cw_mnsp_1 mnsp_1 vss 5f
+cw_mnsp_2 mnsp_2 vss 5f
+cw_mnsp_3 mnsp_3 vss 5f
+cw_mnsp_4 mnsp_4 vss 5f
+cw_mnsp_5 mnsp_5 vss 5f
+cw_mnsp_6 mnsp_6 vss 5f
+cw_mnsp_7 mnsp_7 vss 5f
+cw_mnsp_8 mnsp_8 vss 5f
+cw_mnsp_9 mnsp_9 vss 5f
+cw_mnsp_10 mnsp_10 vss 5f
+cw_mnsp_11 mnsp_11 vss 5f
+cw_dp dp vss 10f
+cw_vep vep vss 10f
+cw_pbp pbp vss 5f
+cw_tailn tailn vss 5f
+cw_an an vss 5f
+cw_o1n o1n vss 5f
+cw_o2n o2n vss 5f
+cw_rbn rbn vss 5f
+cw_rawn rawn vss 5f
+cw_tailp tailp vss 5f
+cw_ap ap vss 5f
+cw_o1p o1p vss 5f
+cw_o2p o2p vss 5f
+cw_rbp rbp vss 5f
+cw_rawp rawp vss 5f
+cw_ckb_n ckb_n vss 5f
+cw_ck_n ck_n vss 5f
+cw_m1_n m1_n vss 5f
+cw_m2_n m2_n vss 5f
+cw_m3_n m3_n vss 5f
+cw_s1_n s1_n vss 5f
+cw_s2_n s2_n vss 5f
+cw_s3_n s3_n vss 5f
+cw_ckb_p ckb_p vss 5f
+cw_ck_p ck_p vss 5f
+cw_m1_p m1_p vss 5f
+cw_m2_p m2_p vss 5f
+cw_m3_p m3_p vss 5f
+cw_s1_p s1_p vss 5f
+cw_s2_p s2_p vss 5f
+cw_s3_p s3_p vss 5f
+.ends fault_comp

@@ -1,0 +1,215 @@
+"""Tests of the channel's edge timing and gap arithmetic."""
+
+import importlib.util
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from readout.measure import (MeasureError, average, crossing_shift, gap_code, line_deviation_pct, turnarounds,
+                             read_edges, read_period, read_table, tick)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+BUGS = ROOT / "tests" / "bugs"
+
+KNOWN = [
+    ("known_equal", 2048, 2048, 1366, 1366, 601),
+    ("known_unequal", 2048, 1536, 1300, 1100, 632),
+    ("known_unequal_reversed", 2048, 1536, 1300, 1100, 632),
+    ("negative_gap", 2048, 2048, 1500, 300, -218),
+]
+
+
+def period_of(name, module=None):
+    reader = module.read_period if module else read_period
+    edges = (module.read_edges if module else read_edges)(CASES / f"{name}.edges")
+    return reader(edges)
+
+
+# Known answers
+
+@pytest.mark.parametrize("name, n_up, n_dn, n_f, n_b, gap", KNOWN)
+def test_known_answer(name, n_up, n_dn, n_f, n_b, gap):
+    period = period_of(name)
+    assert (period.n_up, period.n_dn, period.n_f, period.n_b) == (n_up, n_dn, n_f, n_b)
+    assert period.gap_mv == gap
+    assert period.flag_edges == 2
+
+
+def test_gap_formula_against_floats():
+    for n_f, n_up, n_b, n_dn in [(1366, 2048, 1366, 2048), (1300, 2048, 1100, 1536), (17, 40, 3, 41)]:
+        exact = 1800 * (n_f / n_up + n_b / n_dn - 1)
+        assert abs(gap_code(n_f, n_up, n_b, n_dn) - exact) <= 0.5
+
+
+def test_gap_rounds_half_away_from_zero():
+    # 1800 * (1 / 3600) = 0.5 mV either way
+    assert gap_code(1801, 3600, 1799, 3600) == 0
+    assert gap_code(1, 3600, 3600, 3600) == 1
+    assert gap_code(0, 3600, 3599, 3600) == -1
+
+
+def test_tick_grid():
+    assert tick(0.0) == 0
+    assert tick(1 / 102400) == 1
+    assert tick(0.5 / 102400) == 1
+    assert tick(1.5 / 102400) == 2
+
+
+def test_chatter_counted_and_first_edge_used():
+    period = period_of("chatter")
+    assert period.flag_edges == 4
+    assert period.gap_mv == 601
+
+
+# Inputs that must fail
+
+@pytest.mark.parametrize("name, message", [
+    ("flag_outside", "no XFLAG rise inside the rising half"),
+    ("truncated", "no CH rise ends the falling half"),
+    ("garbled", "level 'high' is neither 0 nor 1"),
+])
+def test_bad_edge_lists_fail(name, message):
+    with pytest.raises(MeasureError, match=message):
+        period_of(name)
+
+
+def test_missing_edge_list_fails():
+    with pytest.raises(MeasureError, match="cannot read edge list"):
+        read_edges(CASES / "absent.edges")
+
+
+def test_empty_edge_list_fails(tmp_path):
+    path = tmp_path / "empty.edges"
+    path.write_text("# nothing\n")
+    with pytest.raises(MeasureError, match="holds no edge"):
+        read_edges(path)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("table_truncated", "2 fields where the header has 3"),
+    ("table_garbled", "'nan' is not finite"),
+])
+def test_bad_tables_fail(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_table(CASES / f"{name}.dat")
+
+
+def test_missing_table_fails():
+    with pytest.raises(MeasureError, match="cannot read waveform table"):
+        read_table(CASES / "absent.dat")
+
+
+def test_zero_half_fails():
+    with pytest.raises(MeasureError, match="half lengths must be positive"):
+        gap_code(10, 0, 10, 100)
+
+
+# Planted bugs in a copy of the code
+
+def load_patched(patch, tmp_path):
+    copy = tmp_path / "readout"
+    shutil.copytree(ROOT / "readout", copy)
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(tmp_path), "-i", str(patch)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, f"patch {patch.name} does not apply: {result.stdout}{result.stderr}"
+    spec = importlib.util.spec_from_file_location(f"patched_{patch.stem}", copy / "measure.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("patch", sorted(BUGS.glob("*.patch")), ids=lambda path: path.stem)
+def test_planted_bug_is_caught(patch, tmp_path):
+    assert patch.read_text().startswith("Deliberate test bug")
+    module = load_patched(patch, tmp_path)
+    caught = []
+    for name, n_up, n_dn, n_f, n_b, gap in KNOWN:
+        period = period_of(name, module)
+        if (period.n_up, period.n_dn, period.n_f, period.n_b, period.gap_mv) != (n_up, n_dn, n_f, n_b, gap):
+            caught.append(name)
+    print(f"{patch.stem}: caught by {', '.join(caught) or 'no case'}")
+    assert caught
+
+
+# Ramp shape, averages and crossing parts on synthetic waveforms
+
+def test_line_deviation_of_a_bow():
+    time = [index * 1e-5 for index in range(2001)]
+    values = [1.6 + 90 * t + 0.5 * t * (0.02 - t) for t in time]
+    bow = 0.5 * 0.01 * 0.01
+    assert line_deviation_pct(time, values, 0.0, 0.02) == pytest.approx(100 * bow / 1.8, rel=1e-3)
+
+
+def test_line_deviation_of_a_straight_ramp_is_zero():
+    time = [index * 1e-5 for index in range(101)]
+    values = [3.4 - 90 * t for t in time]
+    assert line_deviation_pct(time, values, 0.0, 1e-3) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_average_of_a_step():
+    time = [0.0, 1.0, 1.0 + 1e-9, 3.0]
+    values = [2.0, 2.0, 5.0, 5.0]
+    assert average(time, values, 0.0, 3.0) == pytest.approx(4.0, rel=1e-6)
+
+
+def synthetic_crossing(direction):
+    """Wire crossing at 13.333 ms, kick start 40 us later, VREF passed 4 us after, flag 1 us after."""
+    rate = 90.0
+    ideal, kick, comparator, flag = 13.333e-3, 13.373e-3, 13.377e-3, 13.378e-3
+    time = [index * 1e-6 for index in range(20001)]
+    vcross = 0.3 * direction
+    sens_p = [2.5] * len(time)
+    sens_n = [2.5 + vcross + direction * rate * (t - ideal) for t in time]
+    vg = []
+    for t in time:
+        if t < ideal:
+            level = 0.45
+        elif t < kick:
+            level = 0.45 - 0.05 * (t - ideal) / (kick - ideal)
+        elif t < comparator:
+            level = 0.40 - 0.40 * (t - kick) / (comparator - kick)
+        else:
+            level = -0.40 * (t - comparator) / 1e-6 if t < comparator + 1e-6 else -0.40
+        vg.append(2.5 + direction * level)
+    table = {"time": time, "sens_n": sens_n, "sens_p": sens_p, "vg": vg, "vref": [2.5] * len(time)}
+    return table, flag, rate, (ideal, kick, comparator)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_crossing_shift_parts(direction):
+    table, flag, rate, (ideal, kick, comparator) = synthetic_crossing(direction)
+    shift = crossing_shift(table, flag, direction, 0.3 * direction, 0.0, 0.02)
+    scale = rate * 1e3
+    assert shift.lag_mv == pytest.approx(scale * (kick - ideal), abs=1e-3)
+    assert shift.kick_mv == pytest.approx(scale * (comparator - kick), abs=1e-3)
+    assert shift.comp_mv == pytest.approx(scale * (flag - comparator), abs=1e-3)
+    assert shift.total_mv == pytest.approx(shift.lag_mv + shift.kick_mv + shift.comp_mv, abs=1e-9)
+    assert math.isclose(shift.total_mv, scale * (flag - ideal), abs_tol=1e-3)
+
+
+def test_crossing_shift_without_crossing_fails():
+    table, flag, _, _ = synthetic_crossing(1)
+    with pytest.raises(MeasureError, match="no crossing"):
+        crossing_shift(table, flag, 1, 0.3, 0.0, 0.005)
+
+
+def test_turnarounds_of_a_triangle():
+    time = [index * 1e-4 for index in range(1000)]
+    values = [1.6 + 1.8 * abs((t / 0.02) % 2 - 1) for t in time]
+    assert [round(moment, 6) for moment in turnarounds(time, values)] == [0.02, 0.04, 0.06, 0.08]
+
+
+def test_turnarounds_ignore_a_ripple():
+    time = [index * 1e-4 for index in range(1000)]
+    values = [2.5 + 0.02 * math.sin(2 * math.pi * t / 1e-3) for t in time]
+    assert turnarounds(time, values) == []
+
+
+def test_turnarounds_of_a_stuck_ramp():
+    time = [index * 1e-4 for index in range(1000)]
+    values = [min(4.5, 90 * t) for t in time]
+    assert turnarounds(time, values) == []
