@@ -46,12 +46,15 @@ nb20 sens_n_b20 sens_p_b20 wire20n
 nt20 sens_n_t20 sens_p_t20 wire20n
 
 * 1 ms of ramp before each turn
-* bottom turns, falling
-.ic v(xb2.xchan.vcap)=1.69 v(xb2.xchan.xlatch.q)=0
-.ic v(xb20.xchan.vcap)=1.69 v(xb20.xchan.xlatch.q)=0
-* top turns, rising
-.ic v(xt2.xchan.vcap)=3.31 v(xt2.xchan.xlatch.qn)=0
-.ic v(xt20.xchan.vcap)=3.31 v(xt20.xchan.xlatch.qn)=0
+* bottom turns: falling, NMOS follower on
+.ic v(xb2.xchan.vcap)=1.69 v(xb2.xchan.xlatch.q)=0 v(xb2.xchan.xflag5)=0
+.ic v(xb20.xchan.vcap)=1.69 v(xb20.xchan.xlatch.q)=0 v(xb20.xchan.xflag5)=0
+.nodeset v(xb2.xchan.vg)=3.0 v(xb20.xchan.vg)=3.0
+
+* top turns: rising, PMOS follower on
+.ic v(xt2.xchan.vcap)=3.31 v(xt2.xchan.xlatch.qn)=0 v(xt2.xchan.xflag5_b)=0
+.ic v(xt20.xchan.vcap)=3.31 v(xt20.xchan.xlatch.qn)=0 v(xt20.xchan.xflag5_b)=0
+.nodeset v(xt2.xchan.vg)=2.0 v(xt20.xchan.vg)=2.0
 
 .save v(vddl) v(fault_n_b2) v(fault_p_t2) v(fault_n_b20) v(fault_p_t20)
 + v(xb2.xchan.set) v(xb20.xchan.set) v(xt2.xchan.reset) v(xt20.xchan.reset)

@@ -32,8 +32,8 @@ vref vref_src 0 2.5
 
 * Window edges through 1 kOhm, 50 ns edges
 * Give each flop one edge before the measured one, because the operating point can leave it metastable.
-vlo lo 0 pulse(0 {vdd} 20u 50n 50n 20u 80u)
-vhi hi 0 pulse(0 {vdd} 70u 50n 50n 20u 80u)
+vlo lo 0 pulse(0 {vdd} 5u 50n 50n 5u 20u)
+vhi hi 0 pulse(0 {vdd} 15u 50n 50n 5u 20u)
 
 * Wire at 2.45 nA and 20 nA, sourced by the NMOS (n) or sunk by the PMOS (p)
 xn2 vdd vref_src lo hi fn_n2 fp_n2 vg_n2 sp_n2 front iw=2.45n
@@ -56,28 +56,28 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
 .save @m.xn2.xfc.xmrn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xp2.xfc.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
 * Use gear and 10 ns steps: wider trapezoidal steps across a clock edge can flip the flops
 .option method=gear
-.tran 10n 200u 0 10n
+.tran 10n 46u 0 10n
 
 .control
   run
 
   * Replica currents
-  meas tran ithn FIND @m.xn2.xfc.xmrn.msky130_fd_pr__nfet_g5v0d10v5[id] AT=99u
-  meas tran ithp FIND @m.xp2.xfc.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id] AT=149u
+  meas tran ithn FIND @m.xn2.xfc.xmrn.msky130_fd_pr__nfet_g5v0d10v5[id] AT=24u
+  meas tran ithp FIND @m.xp2.xfc.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id] AT=34u
   let ith_n_na = abs(ithn)*1e9
   let ith_p_na = abs(ithp)*1e9
   echo "ith_n_na = $&ith_n_na"
   echo "ith_p_na = $&ith_p_na"
 
   * Margins at the latching edges, positive when the verdict is right
-  meas tran vgn2 FIND v(vg_n2) AT=100u
-  meas tran ven2 FIND v(xn2.xfc.ven) AT=100u
-  meas tran vgn20 FIND v(vg_n20) AT=100u
-  meas tran ven20 FIND v(xn20.xfc.ven) AT=100u
-  meas tran vgp2 FIND v(vg_p2) AT=150u
-  meas tran vep2 FIND v(xp2.xfc.vep) AT=150u
-  meas tran vgp20 FIND v(vg_p20) AT=150u
-  meas tran vep20 FIND v(xp20.xfc.vep) AT=150u
+  meas tran vgn2 FIND v(vg_n2) AT=25u
+  meas tran ven2 FIND v(xn2.xfc.ven) AT=25u
+  meas tran vgn20 FIND v(vg_n20) AT=25u
+  meas tran ven20 FIND v(xn20.xfc.ven) AT=25u
+  meas tran vgp2 FIND v(vg_p2) AT=35u
+  meas tran vep2 FIND v(xp2.xfc.vep) AT=35u
+  meas tran vgp20 FIND v(vg_p20) AT=35u
+  meas tran vep20 FIND v(xp20.xfc.vep) AT=35u
   let margin_n_2na_mv = (ven2 - vgn2)*1000
   let margin_n_20na_mv = (vgn20 - ven20)*1000
   let margin_p_2na_mv = (vgp2 - vep2)*1000
@@ -88,10 +88,10 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
   echo "margin_p_20na_mv = $&margin_p_20na_mv"
 
   * Latched verdicts after both edges, 1 = fault
-  meas tran qn2 FIND v(fn_n2) AT=195u
-  meas tran qn20 FIND v(fn_n20) AT=195u
-  meas tran qp2 FIND v(fp_p2) AT=195u
-  meas tran qp20 FIND v(fp_p20) AT=195u
+  meas tran qn2 FIND v(fn_n2) AT=44u
+  meas tran qn20 FIND v(fn_n20) AT=44u
+  meas tran qp2 FIND v(fp_p2) AT=44u
+  meas tran qp20 FIND v(fp_p20) AT=44u
   let fault_n_2na = 0
   if qn2 > 2.5
     let fault_n_2na = 1
@@ -114,8 +114,8 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
   echo "fault_p_20na = $&fault_p_20na"
 
   * Supply current with both flops settled, ib pins included
-  meas tran isup_n2 AVG i(v.xn2.vsup) FROM=155u TO=175u
-  meas tran isup_p20 AVG i(v.xp20.vsup) FROM=155u TO=175u
+  meas tran isup_n2 AVG i(v.xn2.vsup) FROM=41u TO=44.5u
+  meas tran isup_p20 AVG i(v.xp20.vsup) FROM=41u TO=44.5u
   let i_supply_ua = isup_n2*1e6 + 2
   let i_supply_p20_ua = isup_p20*1e6 + 2
   echo "i_supply_ua = $&i_supply_ua"

@@ -1,7 +1,10 @@
 * One ramp period from a falling half
 
 * capacitor 20 mV above VLO, CH low
-.ic v(xchan.vcap)=1.62 v(xchan.xlatch.q)=0
+* Hold XFLAG low and start VG on the NMOS side for the operating point. Left free, the
+* kick's enables give the solver no DC solution and it falls back to a transient start.
+.ic v(xchan.vcap)=1.62 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0
+.nodeset v(xchan.vg)=3.2
 
 .save v(ch) v(xflag) v(xchan.vg) v(vref) v(sens_n) v(sens_p) v(vddl) i(vdd) i(vddl) i(vprobe)
 .tran 1u 52m 0 5u

@@ -6,7 +6,10 @@ Channel gap in test mode, 1 MOhm resistor
 .include channel_tb.spice
 
 * capacitor 20 mV above VLO, CH low
-.ic v(xchan.vcap)=1.62 v(xchan.xlatch.q)=0
+* Hold XFLAG low and start VG on the NMOS side for the operating point. Left free, the
+* kick's enables give the solver no DC solution and it falls back to a transient start.
+.ic v(xchan.vcap)=1.62 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0
+.nodeset v(xchan.vg)=3.2
 
 .save v(ch) v(xflag) v(xchan.vg) v(vref) v(xchan.xswitch.rt) v(sens_p) v(vddl) i(vdd) i(vddl)
 .tran 0.2u 14m 0 2u
