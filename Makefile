@@ -4,8 +4,9 @@ PYTHON ?= python3
 OSDI := build/nanowire.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: all model channel test unit signoff f1 clean
+.PHONY: all model channel test unit signoff f1 blocks clean
 
 all: channel
 
@@ -33,7 +34,12 @@ test: unit signoff
 
 # Hold loop near a crossing and VG settling before a turn, outside CI
 f1: $(OSDI)
-	$(PYTHON) scripts/f1_runs.py --out doc/f1_runs.txt
+	{ echo "make f1: $(PYTHON) scripts/run_bench.py benches/f1_loop.sp (schematic, tt)"; \
+	  $(PYTHON) scripts/run_bench.py benches/f1_loop.sp; } 2>&1 | tee doc/f1_runs.txt
+
+# Block testbenches at the typical corner
+blocks: $(OSDI)
+	$(PYTHON) scripts/run_bench.py $(BLOCK_BENCHES)
 
 clean:
 	rm -rf build

@@ -1,7 +1,4 @@
 Hold loop at low follower currents
-.control
-pre_osdi /work/main/build/nanowire.osdi
-.endc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/hold_pair.spice
 .include ../circuits/hold_ota.spice

@@ -1,7 +1,4 @@
 Ramp oscillator with the buffer driving the 10 uA wire
-.control
-pre_osdi /work/main/build/nanowire.osdi
-.endc
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/ramp_source.spice
 .include ../circuits/window_comp.spice
