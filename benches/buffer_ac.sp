@@ -1,6 +1,7 @@
 Ramp buffer loop gain
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/ramp_buffer.spice
+.include ../circuits/test_switch.spice
 
 .param vdd=5 vddl=1.8
 .param isens=1u
@@ -11,14 +12,16 @@ Ramp buffer loop gain
 vdd vdd 0 {vdd}
 vgnd acgnd 0 {vmid}
 vin in 0 {vmid}
+vtest test_source 0 0
+rtest test_source test 1k
 iib_src 0 ib_src 1u
 iib_snk 0 ib_snk 1u
 iib_cl 0 ib_cl 1u
 
 * Sourcing copy, loop broken at the fb gate
 xsrc vdd 0 ib_src in out_src fb_src ramp_buffer
-rsw_stand_in_src out_src sen_src 3k
-lbrk_src sen_src fb_src 1e9
+xsw_src vdd 0 test th_src thb_src out_src swfb_src acgnd sen_src test_switch
+lbrk_src swfb_src fb_src 1e9
 cinj_src fb_src inj_src 1
 vinj_src inj_src 0 dc 0 ac 1
 cwire_src sen_src acgnd 5p
@@ -29,8 +32,8 @@ iload_src sen_src 0 {isens}
 
 * Sinking copy
 xsnk vdd 0 ib_snk in out_snk fb_snk ramp_buffer
-rsw_stand_in_snk out_snk sen_snk 3k
-lbrk_snk sen_snk fb_snk 1e9
+xsw_snk vdd 0 test th_snk thb_snk out_snk swfb_snk acgnd sen_snk test_switch
+lbrk_snk swfb_snk fb_snk 1e9
 cinj_snk fb_snk inj_snk 1
 vinj_snk inj_snk 0 dc 0 ac 1
 cwire_snk sen_snk acgnd 5p
@@ -41,7 +44,7 @@ iload_snk vdd sen_snk {isens}
 
 * Closed-loop copy for the output resistance at the sensed node
 xcl vdd 0 ib_cl in out_cl sen_cl ramp_buffer
-rsw_stand_in_cl out_cl sen_cl 3k
+xsw_cl vdd 0 test th_cl thb_cl out_cl fb_cl acgnd sen_cl test_switch
 cwire_cl sen_cl acgnd 5p
 cpad_cl sen_cl 0 0.5p
 iload_cl sen_cl 0 dc {isens} ac 1

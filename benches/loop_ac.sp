@@ -4,6 +4,7 @@ Hold loop gain, both current directions
 .include ../circuits/hold_ota.spice
 .include ../circuits/crossing_kick.spice
 .include ../circuits/cross_comp.spice
+.include ../circuits/fault_comp.spice
 
 .param vdd=5 vddl=1.8
 .param isens=1u
@@ -32,8 +33,9 @@ xota1 vdd 0 vref spin1 vg1 ib_ota1 isns1 hold_ota
 xkick1 vdd 0 vg1 ch ch_b xflag1 xflag_b1 test_h test_hb ib_kick1 isns1 crossing_kick
 xcmp1 vdd 0 vg1 vref ib_xcmp1 xflag1 xflag_b1 cross_comp
 cpad1 sp1 0 0.5p
-cw_fault_stand_in_n1 vg1 0 30f
-cw_fault_stand_in_p1 vg1 0 30f
+ibfn1 vdd ib_fltn1 1u
+ibfp1 vdd ib_fltp1 1u
+xfault1 vdd 0 vref vg1 ib_fltn1 ib_fltp1 0 0 fault_n1 fault_p1 fault_comp
 iwire1 sp1 0 {isens}
 gwire1 sp1 sens_n sp1 sens_n {gwire}
 cwire1 sp1 sens_n 5p
@@ -49,8 +51,9 @@ xota2 vdd 0 vref spin2 vg2 ib_ota2 isns2 hold_ota
 xkick2 vdd 0 vg2 ch ch_b xflag2 xflag_b2 test_h test_hb ib_kick2 isns2 crossing_kick
 xcmp2 vdd 0 vg2 vref ib_xcmp2 xflag2 xflag_b2 cross_comp
 cpad2 sp2 0 0.5p
-cw_fault_stand_in_n2 vg2 0 30f
-cw_fault_stand_in_p2 vg2 0 30f
+ibfn2 vdd ib_fltn2 1u
+ibfp2 vdd ib_fltp2 1u
+xfault2 vdd 0 vref vg2 ib_fltn2 ib_fltp2 0 0 fault_n2 fault_p2 fault_comp
 iwire2 0 sp2 {isens}
 gwire2 sp2 sens_n sp2 sens_n {gwire}
 cwire2 sp2 sens_n 5p

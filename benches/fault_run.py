@@ -1,0 +1,130 @@
+"""Fault flags of 2 nA and 20 nA wires, latched at the window edge of each turn.
+
+Each of the four cases (wire and turn) is its own single-channel run, started 1 ms of ramp
+before its turn. Four channels in one deck took ten times longer to reach an operating point.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from readout.measure import MeasureError, crossings, read_table, value_at
+
+# name, wire peak, flag, latching edge, replica, start of the capacitor, latch and flag states
+CASES = [
+    ("b2", "2n", "fault_n", "set", "ven", 1.69, "bottom", True),
+    ("t2", "2n", "fault_p", "reset", "vep", 3.31, "top", True),
+    ("b20", "20n", "fault_n", "set", "ven", 1.69, "bottom", False),
+    ("t20", "20n", "fault_p", "reset", "vep", 3.31, "top", False),
+]
+SETTLE = 20e-6
+
+
+def deck(peak, vcap, turn, flagged):
+    # Start each flop in the state opposite to the verdict expected, so that the edge must write it.
+    if turn == "bottom":
+        start = (f".ic v(xchan.vcap)={vcap} v(xchan.xlatch.q)=0 v(xchan.xflag5)=0\n"
+                 ".nodeset v(xchan.vg)=3.0\n")
+        flop = "s2_n" if flagged else "s1_n"
+    else:
+        start = (f".ic v(xchan.vcap)={vcap} v(xchan.xlatch.qn)=0 v(xchan.xflag5_b)=0\n"
+                 ".nodeset v(xchan.vg)=2.0\n")
+        flop = "s2_p" if flagged else "s1_p"
+    return f"""Fault flag, {peak} wire at the {turn} turn
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.include {ROOT}/circuits/channel.spice
+.param test_level=0
+.include {ROOT}/benches/channel_tb.spice
+
+.model wire nanowire ipk={peak}
+nsens sens_n sens_p wire
+
+{start}.ic v(xchan.xfault.{flop})=0
+
+.save v(vdd) v(vddl) v(fault_n) v(fault_p) v(xchan.set) v(xchan.reset) v(xchan.vg)
++ v(xchan.xfault.ven) v(xchan.xfault.vep)
+.tran 1u 1.4m 0 5u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata fault.dat v(vdd) v(vddl) v(fault_n) v(fault_p) v(xchan.set) v(xchan.reset) v(xchan.vg) v(xchan.xfault.ven) v(xchan.xfault.vep)
+.endc
+.end
+"""
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def run_case(folder, name, peak, flag, edge, replica, vcap, turn, flagged):
+    """Simulate one case and return its margin in mV (positive: right verdict) and verdict."""
+    case = folder / name
+    case.mkdir(parents=True, exist_ok=True)
+    (case / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+        f"osdi '{ROOT / 'build' / 'nanowire.osdi'}'\n")
+    (case / "run.sp").write_text(deck(peak, vcap, turn, flagged))
+    print(f"fault_run: {name}: {peak} wire at the {turn} turn", flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=case, capture_output=True, text=True)
+    (case / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {case / 'run.log'}")
+
+    table = {key[2:-1] if key.startswith("v(") else key: values
+             for key, values in read_table(case / "fault.dat").items()}
+    time = table["time"]
+    half_vdd = table["vdd"][-1] / 2
+    rising = [moment for moment, sign in crossings(time, table[f"xchan.{edge}"], half_vdd) if sign > 0]
+    if not rising:
+        raise MeasureError(f"{name}: the {edge} edge never came")
+    moment = rising[0]
+    if moment + SETTLE > time[-1]:
+        raise MeasureError(f"{name}: the run ends within {SETTLE * 1e6:.0f} us of the {edge} edge")
+
+    gate = value_at(time, table["xchan.vg"], moment) - value_at(time, table[f"xchan.xfault.{replica}"], moment)
+    # A flagged N side has VG below VE_N; a flagged P side has VG above VE_P.
+    toward_flag = -gate if flag == "fault_n" else gate
+    margin = 1e3 * (toward_flag if flagged else -toward_flag)
+    verdict = value_at(time, table[flag], moment + SETTLE) > table["vddl"][-1] / 2
+    print(f"fault_run: {name}: edge at {moment * 1e3:.4f} ms, {flag} = {int(verdict)}", flush=True)
+    return margin, verdict
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "fault"))
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if variable not in os.environ:
+            print(f"fault_run: {variable} is not set; run this through signoff", file=sys.stderr)
+            return 1
+
+    flagged_2n = passed_20n = 0
+    margins = []
+    try:
+        for name, peak, flag, edge, replica, vcap, turn, flagged in CASES:
+            margin, verdict = run_case(folder, name, peak, flag, edge, replica, vcap, turn, flagged)
+            figure(f"margin_{name}_mv", margin)
+            margins.append(margin)
+            if flagged and verdict:
+                flagged_2n += 1
+            if not flagged and not verdict:
+                passed_20n += 1
+    except (MeasureError, KeyError) as error:
+        print(f"fault_run: {error}", file=sys.stderr)
+        return 1
+
+    figure("flagged_2n", flagged_2n)
+    figure("passed_20n", passed_20n)
+    figure("margin_min_mv", min(margins))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
