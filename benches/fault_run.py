@@ -1,4 +1,4 @@
-"""Fault flags of 2 nA and 20 nA wires, latched at the window edge of each turn.
+"""Fault flags of 2 nA and 20 nA wires, latched as the half before each turn ends.
 
 Each of the four cases (wire and turn) is its own single-channel run, started 1 ms of ramp
 before its turn. Four channels in one deck took ten times longer to reach an operating point.
@@ -14,14 +14,14 @@ sys.path.insert(0, str(ROOT))
 
 from readout.measure import MeasureError, crossings, read_table, value_at
 
-# name, wire peak, flag, latching edge, replica, start of the capacitor, latch and flag states
+# name, wire peak, flag, latching clock, replica, start of the capacitor, latch and flag states
 CASES = [
-    ("b2", "2n", "fault_n", "set", "ven", 1.69, "bottom", True),
-    ("t2", "2n", "fault_p", "reset", "vep", 3.31, "top", True),
-    ("b20", "20n", "fault_n", "set", "ven", 1.69, "bottom", False),
-    ("t20", "20n", "fault_p", "reset", "vep", 3.31, "top", False),
+    ("b2", "2n", "fault_n", "ch5", "ven", 1.69, "bottom", True),
+    ("t2", "2n", "fault_p", "ch5_b", "vep", 3.31, "top", True),
+    ("b20", "20n", "fault_n", "ch5", "ven", 1.69, "bottom", False),
+    ("t20", "20n", "fault_p", "ch5_b", "vep", 3.31, "top", False),
 ]
-SETTLE = 20e-6
+HOLD = 100e-6
 
 
 def deck(peak, vcap, turn, flagged):
@@ -46,15 +46,15 @@ nsens sens_n sens_p wire
 
 {start}.ic v(xchan.xfault.{flop})=0
 
-.save v(vdd) v(vddl) v(fault_n) v(fault_p) v(xchan.set) v(xchan.reset) v(xchan.vg)
+.save v(vdd) v(vddl) v(fault_n) v(fault_p) v(xchan.ch5) v(xchan.ch5_b) v(xchan.vg)
 + v(xchan.xfault.ven) v(xchan.xfault.vep)
-.tran 1u 1.4m 0 5u
+.tran 1u 1.6m 0 5u
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata fault.dat v(vdd) v(vddl) v(fault_n) v(fault_p) v(xchan.set) v(xchan.reset) v(xchan.vg) v(xchan.xfault.ven) v(xchan.xfault.vep)
+wrdata fault.dat v(vdd) v(vddl) v(fault_n) v(fault_p) v(xchan.ch5) v(xchan.ch5_b) v(xchan.vg) v(xchan.xfault.ven) v(xchan.xfault.vep)
 .endc
 .end
 """
@@ -76,26 +76,37 @@ def run_case(folder, name, peak, flag, edge, replica, vcap, turn, flagged):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=case, capture_output=True, text=True)
     (case / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {result.returncode}, see {case / 'run.log'}")
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {case / 'run.log'}")
 
     table = {key[2:-1] if key.startswith("v(") else key: values
              for key, values in read_table(case / "fault.dat").items()}
+    moment, margin, verdict = read_verdict(table, flag, edge, replica, flagged)
+    print(f"fault_run: {name}: edge at {moment * 1e3:.4f} ms, {flag} = {int(verdict)}", flush=True)
+    return margin, verdict
+
+
+def read_verdict(table, flag, edge, replica, flagged):
+    """Latching moment, margin in mV (positive: the right verdict) and the flag held at the end.
+
+    The margin is VG against the replica at the first rising edge of the latching clock. The
+    flag is read at the end of the run, which must lie at least HOLD after that edge, so a flop
+    that loses its state afterwards reads wrong.
+    """
     time = table["time"]
     half_vdd = table["vdd"][-1] / 2
     rising = [moment for moment, sign in crossings(time, table[f"xchan.{edge}"], half_vdd) if sign > 0]
     if not rising:
-        raise MeasureError(f"{name}: the {edge} edge never came")
+        raise MeasureError(f"the {edge} edge never came")
     moment = rising[0]
-    if moment + SETTLE > time[-1]:
-        raise MeasureError(f"{name}: the run ends within {SETTLE * 1e6:.0f} us of the {edge} edge")
+    if moment + HOLD > time[-1]:
+        raise MeasureError(f"the run ends within {HOLD * 1e6:.0f} us of the {edge} edge")
 
     gate = value_at(time, table["xchan.vg"], moment) - value_at(time, table[f"xchan.xfault.{replica}"], moment)
     # A flagged N side has VG below VE_N; a flagged P side has VG above VE_P.
     toward_flag = -gate if flag == "fault_n" else gate
     margin = 1e3 * (toward_flag if flagged else -toward_flag)
-    verdict = value_at(time, table[flag], moment + SETTLE) > table["vddl"][-1] / 2
-    print(f"fault_run: {name}: edge at {moment * 1e3:.4f} ms, {flag} = {int(verdict)}", flush=True)
-    return margin, verdict
+    verdict = table[flag][-1] > table["vddl"][-1] / 2
+    return moment, margin, verdict
 
 
 def main():
@@ -117,7 +128,7 @@ def main():
             if not flagged and not verdict:
                 passed_20n += 1
     except (MeasureError, KeyError) as error:
-        print(f"fault_run: {error}", file=sys.stderr)
+        print(f"fault_run: {name}: {error}", file=sys.stderr)
         return 1
 
     figure("flagged_2n", flagged_2n)

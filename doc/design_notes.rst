@@ -21,3 +21,79 @@ crossing and carries 0.84 of its peak. A 20 nA wire then gives 16.8 nA plus 0.45
 displacement current (17.3 nA) in the follower, and a 2 nA wire 2.1 nA. With Ith at 7 nA
 the margins are factors of 2.5 and 3.3, against the 2.9 on each side that the plan
 assumed. The threshold was kept at 7 nA, and the fault bench prints each margin in mV.
+
+Initial conditions with parameters are dropped
+----------------------------------------------
+
+A channel bench set the ramp latch with ``.ic v(xchan.ch5_b)={vdd}``. Run through
+``signoff sim signoff/channel.toml gap_1u --corner tt``, ngspice ignored the whole
+``.ic`` line and the ramp started from the wrong half. The benches now set only nodes whose
+initial value is a plain number: the capacitor, one side of the latch and one side of the
+crossing comparator.
+
+The operating point has no solution while the kick is armed
+-----------------------------------------------------------
+
+With CH low and the flag left free, the operating point of the channel failed through
+gmin and source stepping, and ngspice fell back to a transient start that ignored every
+initial condition. Removing the kick from the netlist made it converge, so the kick's
+enables (armed while XFLAG differs from CH) leave the solver a state with no DC solution.
+The benches hold XFLAG at the value of the starting half during the operating point and
+give VG a node set on the conducting follower. The kick itself is unchanged.
+
+Four fault channels in one deck were too slow
+---------------------------------------------
+
+The first fault bench held the four cases (2 nA and 20 nA wires at the bottom and the top
+turn) as four channels in one deck. Its operating point took about 3 minutes of gmin
+stepping and the whole run 9.5 minutes at tt, against about 5 seconds for the operating
+point of one channel, so the 30 mismatch samples would not fit in CI. Each case now runs as
+its own single-channel deck (``benches/fault_run.py``), 76 seconds for all four at tt.
+
+Fault flops start undefined
+---------------------------
+
+An operating point can leave the master-slave flops of the fault comparators at their
+metastable point, and one of them resolved 20 us into a run without a clock edge. The
+fault bench now starts each flop in the state opposite to the verdict expected, so the
+window edge must write the verdict, and it reads the flag 20 us after that edge.
+
+Well junction models break current conservation
+-----------------------------------------------
+
+The kit's well diode models (``diode_pw2dn``, ``diode_ps2dn``, ``pw2nd``) on SENS_P made
+about 8 uA appear at a reverse-biased junction once a MOS shared the node, which moved the
+follower pair's operating point. The wells of the follower pair are modelled instead by
+gate-shorted kit devices whose drain and source junctions carry the estimated well area.
+
+False kick at each CH edge
+--------------------------
+
+The kick threshold changes sign at each CH edge, while the sense node ``isns`` needs up to
+about 10 us to leave its old rest level. Every CH edge therefore read as an excess and
+fired a kick that moved SENS_P by up to 150 mV. The enables now use a copy of CH delayed by
+about 20 us (a current-starved inverter into a MIM capacitor).
+
+Ramp loop settled at a mid-level CH
+-----------------------------------
+
+With time steps of 1 to 20 us, ngspice settled the loop of window comparator, latch and
+ramp at a mid-level CH drawing about 0.9 mA, or flipped the latch back after a turn. The
+latch now delays CH by about 1 us through a weak inverter into 1.8 pF, so the set or reset
+pulse saturates and the latch has flipped before the ramp reverses, and each latch node
+carries 0.2 pF. The delay adds about 0.1 mV of overshoot at each end.
+
+Replica current off by DIBL
+---------------------------
+
+A diode-connected replica of a follower carried 12 to 21 % more or less than Ith, because
+its drain sat far from the follower's. Each replica's drain is now moved by a small
+follower, lifted on the NMOS side and lowered on the PMOS side, so its drain-source voltage
+is close to the real follower's.
+
+Wire state jumping at a kick
+----------------------------
+
+With the default relative tolerance, the wire model's direction state jumped to its other
+branch in one time step at the onset of a kick. The channel configuration sets
+``reltol=1e-4`` for every simulation.
