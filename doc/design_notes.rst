@@ -97,3 +97,38 @@ Wire state jumping at a kick
 With the default relative tolerance, the wire model's direction state jumped to its other
 branch in one time step at the onset of a kick. The channel configuration sets
 ``reltol=1e-4`` for every simulation.
+
+Window pulses too short to clock the fault flags
+------------------------------------------------
+
+In the first full run (``signoff run signoff/channel.toml``), the fault bench found no
+window edge in 23 of the 30 mismatch samples at tt and at both extreme corners, although
+CH turned. The latch flips on a partial window pulse and the ramp then reverses, so set and
+reset can end as runt pulses that never reach half the supply, and a flop clocked by them
+may not clock at all. The fault flags are now clocked by CH (its rise ends the falling half,
+its fall ends the rising half), which the latch drives rail to rail within about 1 us of
+the window edge and before the wire's current changes.
+
+Kick relaxation at the slow corner
+----------------------------------
+
+At ss_cold the gap benches took about 20 minutes instead of 2 and read no gap. After the
+top turn, with CH low and XFLAG high, the pull-up kick fired every 0.1 to 0.3 ms for the
+whole falling half: each pulse lifts VG by 0.2 to 0.4 V, SENS_P jumps by 50 to 65 mV, the
+OTA pulls VG back and the kick fires again. With the kick removed from the netlist the same
+run is quiet and takes 20 seconds, so the kick is the cause. A threshold current two and
+four times larger, and an enable delay four times longer, did not stop it. The sense path
+(the OTA's output copies on ``isns`` and the kick's current comparator) reads an excess in
+the pull-up direction at rest at this corner. The false CH edges that end the ss_cold and
+ff_hot gap runs early appear in the same runs. This is open and stands in
+``signoff/pending``.
+
+Fault flops lose their state at the slow corner
+-----------------------------------------------
+
+At ss_cold the P-side flag of the fault comparator took the right value at its clock edge
+(margin 51 mV) and dropped it about 20 us later, with its input steady. The N-side flag
+did the same 34 us after its edge. The flops' keepers are weak (L = 2 um), and the drop
+lines up with the kick's delayed CH switching. The fault bench reads the flag at the end of
+its run, at least 100 us after the edge, so such a loss reads as a wrong verdict. This is
+open and stands in ``signoff/pending``.

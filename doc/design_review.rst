@@ -25,7 +25,7 @@ findings (M) are settled in the design.
        exceeds a threshold in the crossing direction (``circuits/crossing_kick.spice``).
      - Rows flag_100n and fault_* at every corner; ``make f1`` records the loop at 3, 10
        and 30 nA of follower current and VG settling with the 2 nA wire
-       (``doc/f1_runs.txt``).
+       (``doc/f1_runs.txt``, with 30 fF stand-ins for the fault comparators' inputs).
    * - F2
      - The test-mode budget did not close: quantisation of a 5 ms half (+/-7 mV) plus two
        crossing delays at 360 V/s reached 17 to 19 mV against the 15 mV row.
@@ -47,8 +47,9 @@ findings (M) are settled in the design.
      - The fault threshold had no defined sampling side and ignored the wire's
        displacement current, so the margins to the 2 nA and 20 nA wires fell to 1 to 13 %.
      - serious
-     - Each fault comparator is latched by the window edge that ends a half; replicas copy
-       the followers' wells and bodies; Ith is 7 nA (``circuits/fault_comp.spice``).
+     - Each fault comparator is latched as its half ends, by the CH edge that the window
+       comparator causes; replicas copy the followers' wells and bodies; Ith is 7 nA
+       (``circuits/fault_comp.spice``).
      - Rows fault_2n_flagged, fault_20n_passes and their mismatch rows; bench ``fault``
        prints each comparator's margin in mV.
    * - F5

@@ -62,11 +62,14 @@ def read_table(path):
                 raise MeasureError(f"{path}:{number}: '{field}' is not finite")
             column.append(value)
 
-    table = dict(zip(names, columns))
-    time = table[names[0]]
-    if any(later <= earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    table["time"] = time
+    # Keep the last row of a run of equal times: wrdata prints nine digits, so time steps
+    # shorter than that round to the same time.
+    time = columns[0]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    keep = [index for index in range(len(time)) if index + 1 == len(time) or time[index + 1] > time[index]]
+    table = {name: [column[index] for index in keep] for name, column in zip(names, columns)}
+    table["time"] = table[names[0]]
     return table
 
 

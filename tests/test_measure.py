@@ -213,3 +213,18 @@ def test_turnarounds_of_a_stuck_ramp():
     time = [index * 1e-4 for index in range(1000)]
     values = [min(4.5, 90 * t) for t in time]
     assert turnarounds(time, values) == []
+
+
+def test_table_merges_equal_times(tmp_path):
+    path = tmp_path / "equal.dat"
+    path.write_text(" time v(ch)\n 0.0 0.0\n 1.0e-6 0.5\n 1.0e-6 0.7\n 2.0e-6 1.0\n")
+    table = read_table(path)
+    assert table["time"] == [0.0, 1.0e-6, 2.0e-6]
+    assert table["v(ch)"] == [0.0, 0.7, 1.0]
+
+
+def test_table_with_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "backwards.dat"
+    path.write_text(" time v(ch)\n 0.0 0.0\n 2.0e-6 0.5\n 1.0e-6 0.7\n")
+    with pytest.raises(MeasureError, match="time runs backwards"):
+        read_table(path)

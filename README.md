@@ -32,28 +32,37 @@ is a hand-written transistor-level subcircuit under `circuits/`.
 All figures are from the schematic (transistor-level netlists with junction areas and
 estimated wire loads; no block is drawn yet), with the nanowire bench model of
 `models/nanowire.va`. The typical corner is tt, 5.0 V, 27 C; ss_cold is ss, 4.5 V, 0 C;
-ff_hot is ff, 5.5 V, 70 C. Each figure names the run that made it: `make test` runs
-`signoff run signoff/channel.toml`, whose figures land in
-`build/signoff/channel/spec/values.csv`.
+ff_hot is ff, 5.5 V, 70 C. Every figure in the table comes from one run of
+`signoff run signoff/channel.toml` (the last step of `make test`), from the bench named in
+the last column; the run writes them to `build/signoff/channel/spec/values.csv`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Gap error, 1 uA wire | within +/-20 mV | 3 mV | no gap (false CH edge) | 2 mV | `signoff run`, bench gap_1u |
-| Gap error, 100 nA wire | within +/-20 mV | 3 mV | no gap (false CH edge) | 562 mV (false CH edge) | bench gap_100n |
-| Gap error, 10 uA wire | within +/-20 mV | 3 mV | no gap (false CH edge) | no gap (false CH edge) | bench gap_10u |
-| Flag edges per period, 100 nA / 10 uA | exactly 2 | 2 / 2 | 1 / 1 | 2 / 0 | benches gap_100n, gap_10u |
-| Ramp linearity, up / down, 10 uA wire | at most 0.1 % of span | 0.072 / 0.049 % | not read | not read | bench gap_10u |
-| Fault verdicts, 2 nA flagged / 20 nA passed | 2 / 2 | see `signoff/pending` | see `signoff/pending` | see `signoff/pending` | bench fault |
-| Loop phase margin, 100 nA to 10 uA | at least 45 deg | 70.3 to 89.2 deg | met | 67.2 deg worst | bench loop_ac |
-| Buffer phase margin, 100 nA to 10 uA | at least 45 deg | 78.7 to 82.9 deg | met | 78.4 deg worst | bench buffer_ac |
-| Ramp turnarounds after power-up | at least 2 | 2 | simulation stopped (time step too small) | 3 | bench startup |
-| Test-mode gap | within +/-15 mV | 10 mV | 9 mV | 8 mV | bench test_mode |
-| Supply current without the sensor | at most 120 uA at tt | 43.7 uA | | | bench gap_10u |
+| Gap error, 1 uA wire | within +/-20 mV | 2 mV | 4 mV | 3 mV | gap_1u |
+| Gap error, 100 nA wire | within +/-20 mV | 3 mV | 7 mV | -1 mV | gap_100n |
+| Gap error, 10 uA wire | within +/-20 mV | no gap | no gap | no gap | gap_10u |
+| Flag edges per period, 100 nA wire | exactly 2 | 2 | 2 | 2 | gap_100n |
+| Flag edges per period, 10 uA wire | exactly 2 | no period | no period | no period | gap_10u |
+| Ramp linearity, up / down, 10 uA wire | at most 0.1 % of span | no period | no period | no period | gap_10u |
+| Ramp linearity, up / down, 1 uA wire (not a row) | | 0.036 / 0.049 % | 0.028 / 0.092 % | 0.037 / 0.049 % | gap_1u |
+| 2 nA wire flagged at both turns | 2 of 2 | 0 | 0 | 1 | fault |
+| 20 nA wire passed at both turns | 2 of 2 | 2 | 2 | 2 | fault |
+| Smallest fault comparator margin | | 37.9 mV | 36.7 mV | 38.9 mV | fault |
+| Loop phase margin, 100 nA to 10 uA | at least 45 deg | 70.3 deg | 72.6 deg | 67.2 deg | loop_ac |
+| Buffer phase margin, 100 nA to 10 uA | at least 45 deg | 78.7 deg | 79.3 deg | 78.4 deg | buffer_ac |
+| Ramp turnarounds after power-up | at least 2 | 2 | see below | 3 | startup |
+| Test-mode gap | within +/-15 mV | 10 mV | 9 mV | 8 mV | test_mode |
+| Supply current without the sensor | at most 120 uA at tt | no period (44.9 uA on the 1 uA run) | | | gap_10u |
 
-The gap benches also print the half lengths (19.97 and 21.15 ms at tt) and each crossing's
-shift from the wire's own crossing, split into the loop lag, the kick travel and the
-comparator delay. `signoff/pending` lists every row and part that is not met or not built
-yet, with its reason. The model agreement and logic rows have no bench yet.
+The 10 uA run ends early at every corner on a false CH edge from the ramp latch, and the
+fault flops do not hold a flagged state. At ss_cold the power-up run stopped in the first
+full run with a time step too small. These rows and the parts that are not built yet stand
+in `signoff/pending`, each with its figure and reason.
+
+The gap benches also print the half lengths (19.96 and 21.15 ms at tt, 22.87 and 24.49 ms
+at ss_cold, 16.95 and 17.87 ms at ff_hot on the 1 uA run) and each crossing's shift from the
+wire's own crossing, split into the loop lag, the kick travel and the comparator delay. The
+model agreement and logic rows have no bench yet.
 
 ## Setup
 
