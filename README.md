@@ -50,14 +50,15 @@ the last column; the run writes them to `build/signoff/channel/spec/values.csv`.
 | Smallest fault comparator margin | | 37.9 mV | 36.7 mV | 38.9 mV | fault |
 | Loop phase margin, 100 nA to 10 uA | at least 45 deg | 70.3 deg | 72.6 deg | 67.2 deg | loop_ac |
 | Buffer phase margin, 100 nA to 10 uA | at least 45 deg | 78.7 deg | 79.3 deg | 78.4 deg | buffer_ac |
-| Ramp turnarounds after power-up | at least 2 | 2 | see below | 3 | startup |
+| Ramp turnarounds after power-up | at least 2 | 2 | 2 | 3 | startup |
 | Test-mode gap | within +/-15 mV | 10 mV | 9 mV | 8 mV | test_mode |
 | Supply current without the sensor | at most 120 uA at tt | no period (44.9 uA on the 1 uA run) | | | gap_10u |
 
 The 10 uA run ends early at every corner on a false CH edge from the ramp latch, and the
-fault flops do not hold a flagged state. At ss_cold the power-up run stopped in the first
-full run with a time step too small. These rows and the parts that are not built yet stand
-in `signoff/pending`, each with its figure and reason.
+fault flops do not hold a flagged state. These rows and the parts that are not built yet
+stand in `signoff/pending`, each with its figure and reason. Runs at ss_cold take 15 to 25
+minutes each, against 1 to 2 minutes at tt, because the crossing kick fires repeatedly
+there (see `doc/design_notes.rst`), so a whole `make test` takes about 40 minutes on 8 cores.
 
 The gap benches also print the half lengths (19.96 and 21.15 ms at tt, 22.87 and 24.49 ms
 at ss_cold, 16.95 and 17.87 ms at ff_hot on the 1 uA run) and each crossing's shift from the
