@@ -132,3 +132,11 @@ did the same 34 us after its edge. The flops' keepers are weak (L = 2 um), and t
 lines up with the kick's delayed CH switching. The fault bench reads the flag at the end of
 its run, at least 100 us after the edge, so such a loss reads as a wrong verdict. This is
 open and stands in ``signoff/pending``.
+
+Power-up run stopped at the slow corner
+---------------------------------------
+
+In the first full run, the ss_cold power-up bench stopped 62 ms in with a time step too
+small at a drain in the test switch, before its second turn. After the fault flags were
+moved to the CH clock, the same bench turned at 55.5 and 69.5 ms. The cause of the stop was
+not found, and the bench is watched for it.
