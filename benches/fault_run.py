@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from readout.measure import MeasureError, crossings, read_table, value_at
+from readout.measure import (MeasureError, crossings, figure, read_table, strip_vectors, value_at,
+                             write_spiceinit)
 
 # name, wire peak, flag, latching clock, replica, start of the capacitor, latch and flag states
 CASES = [
@@ -60,17 +61,11 @@ wrdata fault.dat v(vdd) v(vddl) v(fault_n) v(fault_p) v(xchan.ch5) v(xchan.ch5_b
 """
 
 
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def run_case(folder, name, peak, flag, edge, replica, vcap, turn, flagged):
     """Simulate one case and return its margin in mV (positive: right verdict) and verdict."""
     case = folder / name
     case.mkdir(parents=True, exist_ok=True)
-    (case / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
-        f"osdi '{ROOT / 'build' / 'nanowire.osdi'}'\n")
+    write_spiceinit(case, ROOT / "build" / "nanowire.osdi")
     (case / "run.sp").write_text(deck(peak, vcap, turn, flagged))
     print(f"fault_run: {name}: {peak} wire at the {turn} turn", flush=True)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=case, capture_output=True, text=True)
@@ -78,8 +73,7 @@ def run_case(folder, name, peak, flag, edge, replica, vcap, turn, flagged):
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited with {result.returncode}, see {case / 'run.log'}")
 
-    table = {key[2:-1] if key.startswith("v(") else key: values
-             for key, values in read_table(case / "fault.dat").items()}
+    table = strip_vectors(read_table(case / "fault.dat"))
     moment, margin, verdict = read_verdict(table, flag, edge, replica, flagged)
     print(f"fault_run: {name}: edge at {moment * 1e3:.4f} ms, {flag} = {int(verdict)}", flush=True)
     return margin, verdict

@@ -7,22 +7,9 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from readout.measure import (MeasureError, average, crossing_shift, edges_from_table,
-                             line_deviation_pct, read_halves, read_period, read_table)
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def normalise(table):
-    """Drop the v( ) around node names that wrdata writes."""
-    named = {}
-    for name, values in table.items():
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        named[name] = values
-    return named
+from readout.measure import (MeasureError, average, crossing_shift, edges_from_table, figure,
+                             line_deviation_pct, read_halves, read_period, read_table,
+                             strip_vectors)
 
 
 def main():
@@ -39,7 +26,7 @@ def main():
               file=sys.stderr)
 
     try:
-        table = normalise(read_table(path))
+        table = strip_vectors(read_table(path))
         time = table["time"]
         threshold = statistics.median(table["vddl"]) / 2
         edges = edges_from_table(table, threshold)

@@ -5,14 +5,10 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from readout.measure import MeasureError, read_table, turnarounds
+from readout.measure import MeasureError, figure, read_table, turnarounds
 
 SETTLE_BAND = 0.01
 SETTLE_WINDOW = 20e-3
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def main():

@@ -15,7 +15,7 @@ one model per wire.
 Fault margins: the wire is below its peak at the latching edge
 --------------------------------------------------------------
 
-The bench model puts its peak 1.2 V from the crossing, which is the start of each half.
+These figures follow from the equations of ``models/nanowire.va``, not from a run. The bench model puts its peak 1.2 V from the crossing, which is the start of each half.
 At the end of a half, where the fault flags are latched, the wire is 0.6 V from its
 crossing and carries 0.84 of its peak. A 20 nA wire then gives 16.8 nA plus 0.45 nA of
 displacement current (17.3 nA) in the follower, and a 2 nA wire 2.1 nA. With Ith at 7 nA
@@ -47,14 +47,17 @@ Four fault channels in one deck were too slow
 The first fault bench held the four cases (2 nA and 20 nA wires at the bottom and the top
 turn) as four channels in one deck. Its operating point took about 3 minutes of gmin
 stepping and the whole run 9.5 minutes at tt, against about 5 seconds for the operating
-point of one channel, so the 30 mismatch samples would not fit in CI. Each case now runs as
-its own single-channel deck (``benches/fault_run.py``), 76 seconds for all four at tt.
+point of one channel, so the 30 mismatch samples would not fit in CI (``signoff sim
+signoff/channel.toml fault --corner tt``, schematic). Each case now runs as
+its own single-channel deck (``benches/fault_run.py``), 76 seconds for all four at tt in the
+same command.
 
 Fault flops start undefined
 ---------------------------
 
 An operating point can leave the master-slave flops of the fault comparators at their
-metastable point, and one of them resolved 20 us into a run without a clock edge. The
+metastable point, and one of them resolved 20 us into a run without a clock edge (the
+four-channel fault deck under ``signoff sim``, tt, schematic). The
 fault bench now starts each flop in the state opposite to the verdict expected, so the
 window edge must write the verdict, and it reads the flag 20 us after that edge.
 
@@ -63,7 +66,7 @@ Well junction models break current conservation
 
 The kit's well diode models (``diode_pw2dn``, ``diode_ps2dn``, ``pw2nd``) on SENS_P made
 about 8 uA appear at a reverse-biased junction once a MOS shared the node, which moved the
-follower pair's operating point. The wells of the follower pair are modelled instead by
+follower pair's operating point (``benches/core_tb.sp`` at tt, schematic). The wells of the follower pair are modelled instead by
 gate-shorted kit devices whose drain and source junctions carry the estimated well area.
 
 False kick at each CH edge
@@ -71,14 +74,15 @@ False kick at each CH edge
 
 The kick threshold changes sign at each CH edge, while the sense node ``isns`` needs up to
 about 10 us to leave its old rest level. Every CH edge therefore read as an excess and
-fired a kick that moved SENS_P by up to 150 mV. The enables now use a copy of CH delayed by
+fired a kick that moved SENS_P by up to 150 mV (``benches/core_tb.sp`` at tt, schematic). The enables now use a copy of CH delayed by
 about 20 us (a current-starved inverter into a MIM capacitor).
 
 Ramp loop settled at a mid-level CH
 -----------------------------------
 
 With time steps of 1 to 20 us, ngspice settled the loop of window comparator, latch and
-ramp at a mid-level CH drawing about 0.9 mA, or flipped the latch back after a turn. The
+ramp at a mid-level CH drawing about 0.9 mA, or flipped the latch back after a turn
+(``benches/ramp_tb.sp`` at tt, schematic). The
 latch now delays CH by about 1 us through a weak inverter into 1.8 pF, so the set or reset
 pulse saturates and the latch has flipped before the ramp reverses, and each latch node
 carries 0.2 pF. The delay adds about 0.1 mV of overshoot at each end.
@@ -87,7 +91,7 @@ Replica current off by DIBL
 ---------------------------
 
 A diode-connected replica of a follower carried 12 to 21 % more or less than Ith, because
-its drain sat far from the follower's. Each replica's drain is now moved by a small
+its drain sat far from the follower's (``benches/fault_tb.sp`` at tt, schematic). Each replica's drain is now moved by a small
 follower, lifted on the NMOS side and lowered on the PMOS side, so its drain-source voltage
 is close to the real follower's.
 
@@ -95,7 +99,7 @@ Wire state jumping at a kick
 ----------------------------
 
 With the default relative tolerance, the wire model's direction state jumped to its other
-branch in one time step at the onset of a kick. The channel configuration sets
+branch in one time step at the onset of a kick (``benches/core_tb.sp`` at tt, schematic). The channel configuration sets
 ``reltol=1e-4`` for every simulation.
 
 Window pulses too short to clock the fault flags
@@ -112,11 +116,13 @@ the window edge and before the wire's current changes.
 Kick relaxation at the slow corner
 ----------------------------------
 
-At ss_cold the gap benches took about 20 minutes instead of 2 and read no gap. After the
+In the first ``signoff run signoff/channel.toml`` (schematic), the ss_cold gap benches
+took about 20 minutes instead of 2 and read no gap. After the
 top turn, with CH low and XFLAG high, the pull-up kick fired every 0.1 to 0.3 ms for the
 whole falling half: each pulse lifts VG by 0.2 to 0.4 V, SENS_P jumps by 50 to 65 mV, the
 OTA pulls VG back and the kick fires again. With the kick removed from the netlist the same
-run is quiet and takes 20 seconds, so the kick is the cause. A threshold current two and
+run is quiet and takes 20 seconds, so the kick is the cause. These runs were the ss_cold
+deck of gap_1u, stopped at 24.5 ms, in ngspice by hand. A threshold current two and
 four times larger, and an enable delay four times longer, did not stop it. The sense path
 (the OTA's output copies on ``isns`` and the kick's current comparator) reads an excess in
 the pull-up direction at rest at this corner. The false CH edges that end the ss_cold and
@@ -126,7 +132,8 @@ ff_hot gap runs early appear in the same runs. This is open and stands in
 Fault flops lose their state at the slow corner
 -----------------------------------------------
 
-At ss_cold the P-side flag of the fault comparator took the right value at its clock edge
+With ``signoff sim signoff/channel.toml fault --corner ss_cold`` (schematic), the P-side
+flag of the fault comparator took the right value at its clock edge
 (margin 51 mV) and dropped it about 20 us later, with its input steady. The N-side flag
 did the same 34 us after its edge. The flops' keepers are weak (L = 2 um), and the drop
 lines up with the kick's delayed CH switching. The fault bench reads the flag at the end of

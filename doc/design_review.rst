@@ -4,7 +4,8 @@ Design review
 The plan of the channel was reviewed before any circuit was drawn, by reviewers who worked
 concrete cases through it. The table keeps each finding, its fix in this design and the
 test or run that covers it. Serious findings (F) each have a test or a recorded run. Minor
-findings (M) are settled in the design.
+findings (M) are settled in the design. The figures in the failing cases come from the reviewers' hand
+calculations on the plan, not from a simulation.
 
 .. list-table::
    :header-rows: 1

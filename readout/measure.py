@@ -73,6 +73,24 @@ def read_table(path):
     return table
 
 
+def strip_vectors(table):
+    """Drop the v( ) that wrdata writes around node names."""
+    return {name[2:-1] if name.startswith("v(") and name.endswith(")") else name: values
+            for name, values in table.items()}
+
+
+def figure(name, value):
+    """Print one figure the way the sign-off tool reads it."""
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def write_spiceinit(folder, osdi):
+    """Give an ngspice run folder the start-up file of the sign-off runs, with the wire model."""
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
+        f"osdi '{osdi}'\n")
+
+
 def column(table, name):
     try:
         return table[name]

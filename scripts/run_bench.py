@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from readout.measure import write_spiceinit  # noqa: E402
+
 OSDI = ROOT / "build" / "nanowire.osdi"
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
@@ -14,9 +18,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 def run(deck, timeout):
     folder = ROOT / "build" / "runs" / deck.stem
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
-        f"osdi '{OSDI}'\n")
+    write_spiceinit(folder, OSDI)
     print(f"run_bench: ngspice -b {deck.relative_to(ROOT)} in {folder.relative_to(ROOT)}", flush=True)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                             timeout=timeout)

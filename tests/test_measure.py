@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from readout.measure import (MeasureError, average, crossing_shift, gap_code, line_deviation_pct, turnarounds,
+from readout.measure import (MeasureError, average, crossing_shift, gap_code, line_deviation_pct, strip_vectors, turnarounds,
                              read_edges, read_period, read_table, tick)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -228,3 +228,8 @@ def test_table_with_time_running_backwards_fails(tmp_path):
     path.write_text(" time v(ch)\n 0.0 0.0\n 2.0e-6 0.5\n 1.0e-6 0.7\n")
     with pytest.raises(MeasureError, match="time runs backwards"):
         read_table(path)
+
+
+def test_strip_vectors_keeps_plain_names():
+    table = strip_vectors({"time": [0.0], "v(xchan.vg)": [1.0], "idd": [2.0]})
+    assert table == {"time": [0.0], "xchan.vg": [1.0], "idd": [2.0]}
