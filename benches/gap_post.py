@@ -7,9 +7,9 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from readout.measure import (MeasureError, average, crossing_shift, edges_from_table, figure,
-                             line_deviation_pct, read_halves, read_period, read_table,
-                             strip_vectors)
+from readout.measure import (MeasureError, average, crossing_shift, edges_from_table, edges_per_turn,
+                             exact_gap, figure, line_deviation_pct, read_halves, read_period,
+                             read_table, rounded_codes, strip_vectors, worst)
 
 
 def main():
@@ -35,6 +35,12 @@ def main():
         print(f"gap_post: no ramp period: {error}", file=sys.stderr)
         return 1
 
+    # Turns
+    turns = edges_per_turn(edges, "ch")
+    figure("ch_turns", len(turns))
+    figure("ch_edges_per_turn_max", max(turns))
+    figure("ch_edges_per_turn_min", min(turns))
+
     # Halves
     start, middle, end = rise.time, fall.time, next_rise.time
     print(f"gap_post: period {start * 1e3:.3f} ms to {end * 1e3:.3f} ms", flush=True)
@@ -55,9 +61,14 @@ def main():
     figure("n_b", period.n_b)
     figure("flag_edges", period.flag_edges)
 
-    # Gap through the logic's arithmetic
-    figure("gap_mv", period.gap_mv)
-    figure("gap_err_mv", period.gap_mv - args.gap)
+    # Gap through the logic's arithmetic, worst rounding of the five counts
+    errors = [code - args.gap for code in rounded_codes(period)]
+    figure("gap_exact_mv", exact_gap(period))
+    figure("gap_grid_mv", period.gap_mv)
+    figure("gap_mv", args.gap + worst(errors))
+    figure("gap_err_mv", worst(errors))
+    figure("gap_err_min_mv", min(errors))
+    figure("gap_err_max_mv", max(errors))
 
     # Crossing shifts and their parts
     status = 0
@@ -90,6 +101,8 @@ def main():
         supply = average(time, table["idd"], start, end)
         wire = average(time, [abs(value) for value in table["iwire"]], start, end)
         figure("idd_ua", (supply - wire) * 1e6)
+        figure("idd_peak_ua", max(value for moment, value in zip(time, table["idd"])
+                                  if start <= moment <= end) * 1e6)
         figure("iwire_ua", wire * 1e6)
     except (MeasureError, KeyError) as error:
         print(f"gap_post: no supply current: {error}", file=sys.stderr)

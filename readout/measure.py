@@ -222,6 +222,57 @@ def read_period(edges, clock_hz=CLOCK_HZ):
                   n_up, n_dn, n_f, n_b, gap_code(n_f, n_up, n_b, n_dn))
 
 
+# Worst rounding of the counts
+
+def exact_gap(period, vspan_mv=VSPAN_MV):
+    """Vspan (t_f / T_up + t_b / T_dn - 1) from the edge times, with no clock grid."""
+    start, middle, end = period.rise.time, period.fall.time, period.next_rise.time
+    return vspan_mv * ((period.flag_rise.time - start) / (middle - start)
+                       + (period.flag_fall.time - middle) / (end - middle) - 1)
+
+
+def rounded_codes(period, clock_hz=CLOCK_HZ):
+    """Gap codes for the 32 ways of rounding each of the five edges' counts down or up.
+
+    The clock is not locked to the ramp, so each edge lands at its own fraction of a count.
+    """
+    moments = (period.rise.time, period.flag_rise.time, period.fall.time,
+               period.flag_fall.time, period.next_rise.time)
+    choices = []
+    for moment in moments:
+        if not math.isfinite(moment) or moment < 0:
+            raise MeasureError(f"edge time {moment} is not a finite time")
+        counts = moment * clock_hz
+        choices.append(sorted({math.floor(counts), math.ceil(counts)}))
+
+    codes = []
+    for mask in range(32):
+        start, flag_rise, middle, flag_fall, end = (
+            options[(mask >> index) & 1] if len(options) == 2 else options[0]
+            for index, options in enumerate(choices))
+        codes.append(gap_code(flag_rise - start, middle - start, flag_fall - middle, end - middle))
+    return codes
+
+
+def worst(values):
+    """The value farthest from zero; the first of equal magnitudes."""
+    if not values:
+        raise MeasureError("no value to pick the worst from")
+    return max(values, key=abs)
+
+
+def edges_per_turn(edges, signal="ch", gap=1e-3):
+    """Edge counts of signal, grouped into turns that lie more than gap apart."""
+    moments = [edge.time for edge in edges if edge.signal == signal]
+    groups = []
+    for moment in moments:
+        if groups and moment - groups[-1][-1] <= gap:
+            groups[-1].append(moment)
+        else:
+            groups.append([moment])
+    return [len(group) for group in groups]
+
+
 # Ramp shape and supply
 
 def line_deviation_pct(time, values, start, end):

@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from readout.measure import (MeasureError, average, crossing_shift, gap_code, line_deviation_pct, strip_vectors, turnarounds,
-                             read_edges, read_period, read_table, tick)
+from readout.measure import (CLOCK_HZ, Edge, MeasureError, average, crossing_shift, edges_per_turn, exact_gap,
+                             gap_code, line_deviation_pct, read_edges, read_period, read_table, rounded_codes,
+                             strip_vectors, tick, turnarounds, worst)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -233,3 +234,69 @@ def test_table_with_time_running_backwards_fails(tmp_path):
 def test_strip_vectors_keeps_plain_names():
     table = strip_vectors({"time": [0.0], "v(xchan.vg)": [1.0], "idd": [2.0]})
     assert table == {"time": [0.0], "xchan.vg": [1.0], "idd": [2.0]}
+
+
+# Worst rounding of the five counts
+
+def period_at_ticks(rise, flag_rise, fall, flag_fall, next_rise):
+    edges = [Edge(rise / CLOCK_HZ, "ch", 1), Edge(flag_rise / CLOCK_HZ, "xflag", 1),
+             Edge(fall / CLOCK_HZ, "ch", 0), Edge(flag_fall / CLOCK_HZ, "xflag", 0),
+             Edge(next_rise / CLOCK_HZ, "ch", 1)]
+    return read_period(edges)
+
+
+def test_test_half_rounding_reaches_seven_mv():
+    # 512-count halves with every edge half-way between ticks, true gap zero
+    period = period_at_ticks(0.5, 256.5, 512.5, 768.5, 1024.5)
+    codes = rounded_codes(period)
+    assert len(codes) == 32
+    assert exact_gap(period) == pytest.approx(0.0, abs=1e-9)
+    assert (min(codes), max(codes)) == (-7, 7)
+
+
+def test_edges_on_ticks_round_one_way():
+    period = period_at_ticks(1.0, 1367.0, 2049.0, 3415.0, 4097.0)
+    assert set(rounded_codes(period)) == {601}
+    assert exact_gap(period) == pytest.approx(1800 * (1366 / 2048 * 2 - 1))
+
+
+def test_exact_gap_of_unequal_halves():
+    period = period_at_ticks(10.25, 1310.25, 2058.25, 3158.25, 3594.25)
+    assert exact_gap(period) == pytest.approx(1800 * (1300 / 2048 + 1100 / 1536 - 1))
+
+
+def test_rounding_spread_covers_the_grid_code():
+    period = period_at_ticks(0.3, 1366.9, 2048.6, 3415.2, 4097.7)
+    codes = rounded_codes(period)
+    assert min(codes) <= period.gap_mv <= max(codes)
+    assert max(codes) - min(codes) >= 1
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([-3, 5], 5), ([5, -3], 5), ([-6, 4], -6), ([4, -6], -6), ([2.5], 2.5),
+])
+def test_worst_picks_the_largest_magnitude(values, expected):
+    assert worst(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(MeasureError, match="no value"):
+        worst([])
+
+
+def test_negative_edge_time_fails():
+    period = period_at_ticks(0.5, 256.5, 512.5, 768.5, 1024.5)
+    broken = period.__class__(**{**period.__dict__, "rise": Edge(-1e-3, "ch", 1)})
+    with pytest.raises(MeasureError, match="not a finite time"):
+        rounded_codes(broken)
+
+
+def test_edges_per_turn_counts_a_bounce():
+    edges = [Edge(0.2e-3, "ch", 1), Edge(20.1e-3, "ch", 0), Edge(20.13e-3, "ch", 1),
+             Edge(20.16e-3, "ch", 0), Edge(30e-3, "xflag", 1), Edge(41e-3, "ch", 1)]
+    assert edges_per_turn(edges, "ch") == [1, 3, 1]
+
+
+def test_edges_per_turn_of_clean_turns():
+    edges = [Edge(moment, "ch", level) for moment, level in ((0.2e-3, 1), (20.2e-3, 0), (41e-3, 1))]
+    assert edges_per_turn(edges, "ch") == [1, 1, 1]
