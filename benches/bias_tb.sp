@@ -1,5 +1,4 @@
 Bias output currents and supply current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/bias.spice
 .param vdd=5 vddl=1.8 vout=1
 

@@ -1,5 +1,4 @@
 Ramp buffer loop gain
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/ramp_buffer.spice
 .include ../circuits/test_switch.spice
 

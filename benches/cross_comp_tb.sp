@@ -1,5 +1,4 @@
 Crossing comparator thresholds and delay
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/cross_comp.spice
 
 .param vdd=5 vddl=1.8
@@ -19,7 +18,8 @@ cload1 xflag 0 30f
 cload2 xflag_b 0 30f
 
 .save v(vg) v(xflag) v(xflag_b) i(vdd)
-.tran 10n 2.3m 0 1u
+* Time the edges on 20 ns steps: 1 us steps gave a negative fall delay
+.tran 10n 2.3m 0 20n
 
 .control
 run

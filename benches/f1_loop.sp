@@ -1,5 +1,4 @@
 Hold loop at low follower currents
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/hold_pair.spice
 .include ../circuits/hold_ota.spice
 .include ../circuits/crossing_kick.spice

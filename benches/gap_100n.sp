@@ -1,6 +1,5 @@
 Channel gap, 100 nA wire
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/channel.spice
 .param vdd=5 vddl=1.8 test_level=0
 .include channel_tb.spice

@@ -1,5 +1,4 @@
 Hold loop gain, both current directions
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/hold_pair.spice
 .include ../circuits/hold_ota.spice
 .include ../circuits/crossing_kick.spice

@@ -1,5 +1,4 @@
 Level shifter delay and static current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/level_shift.spice
 .param vdd=5 vddl=1.8
 

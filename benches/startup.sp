@@ -1,6 +1,5 @@
 Channel power-up with the ramp capacitor discharged
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/channel.spice
 .param vdd=5 vddl=1.8
 

@@ -1,5 +1,4 @@
 Test switch resistances, resistor and off leakage
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/test_switch.spice
 .param vdd=5 vddl=1.8
 

@@ -1,6 +1,5 @@
 Channel gap in test mode, 1 MOhm resistor
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/channel.spice
 .param vdd=5 vddl=1.8 test_level={vdd}
 .include channel_tb.spice
