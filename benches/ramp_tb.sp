@@ -1,5 +1,4 @@
 Ramp oscillator with the buffer driving the 10 uA wire
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/ramp_source.spice
 .include ../circuits/window_comp.spice
 .include ../circuits/ramp_latch.spice
@@ -51,14 +50,15 @@ vref vref 0 2.5
 rref vref sens_p 10
 
 * Start 20 mV above VLO on a falling half
-.ic v(vcap)=1.62 v(xlatch.q)=0 v(xlatch.qn)={vdd} v(xlatch.qs)={vdd} v(ch)=0 v(ch_b)={vdd}
+.ic v(vcap)=1.62 v(xlatch.q)=0
 
+.option method=gear
 .save v(ch) v(sens_n) v(vcap) i(vdd_src) i(vdd_wlo) i(vdd_whi) i(vdd_lat) i(vdd_buf)
 
 .control
 set failed = 0
 echo "running the normal-mode period"
-tran 10u 44m 0 1u
+tran 10u 64m 0 1u
 
 * Find the CH edges of one period
 let t1 = -1
@@ -144,7 +144,7 @@ echo "i_buffer_ua = $&i_buffer_ua"
 echo "running the test-mode period"
 alterparam tmode=1
 reset
-tran 5u 12m 0 1u
+tran 5u 16m 0 1u
 let s1 = -1
 let s2 = -1
 let s3 = -1

@@ -12,27 +12,31 @@ xmpn2 qn q n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps
 xmnn1 qn set vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmnn2 qn q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* Hold the state on 0.2 pF per side. The simulator with microsecond steps can
-* otherwise jump the pair into its other state during a turn.
-xcq q vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcqn qn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* Delay the turn by about 1 us. The set or reset pulse then saturates and the
-* pair has flipped before the ramp reverses, so the loop of comparator, latch
-* and ramp cannot settle at a mid-level CH.
-xmps1 qs q ps1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2  ; weak pull-up
+* Delay the turn by about 1 us
+* The ramp reverses only after the latch has flipped, because a set or reset pulse cut short
+* by the ramp's own reversal can leave the pair part-way and make CH chatter at the turn.
+xmps1 qs q ps1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ weak pull-up
 xmps2 ps1 q ps2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmps3 ps2 q vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmns1 qs q ns1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2  ; weak pull-down
+xmns1 qs q ns1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2 $ weak pull-down
 xmns2 ns1 q ns2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
 xmns3 ns2 q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.3 as=0.3 pd=2.2 ps=2.2
-xcs qs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcs qs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 
-* Restore the edges and drive the outputs
-xmpch ch qs vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2  ; small crowbar on the slow edge
-xmnch ch qs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmpchb ch_b ch vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmnchb ch_b ch vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* Sharpen the slow edge in a current-limited inverter
+* The always-on long devices hold the current through the inverter to a few uA while qs is
+* mid-rail. A Schmitt trigger here flipped back at a turn in 1 us solver steps.
+xmsl1 sy vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ limit, about 3 uA
+xmsp sq qs sy vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmsn sq qs sx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmsl2 sx vdd sz vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ limit, two in series for about 3 uA
+xmsl3 sz vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* Drive the outputs
+xmpchb ch_b sq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmnchb ch_b sq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmpch ch ch_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ drives the ramp switches, kick and flops
+xmnch ch ch_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * Wire loads
 cw_q q vss 5f
@@ -44,6 +48,10 @@ cw_ps1 ps1 vss 2f
 cw_ps2 ps2 vss 2f
 cw_ns1 ns1 vss 2f
 cw_ns2 ns2 vss 2f
+cw_sy sy vss 2f
+cw_sx sx vss 2f
+cw_sz sz vss 2f
+cw_sq sq vss 5f
 cw_ch ch vss 10f
 cw_chb ch_b vss 10f
 
