@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: all model channel test unit signoff f1 blocks clean
+.PHONY: all model layout layout-plot channel test unit signoff f1 blocks ramp-mismatch corner-crossings clean
 
 all: channel
 
@@ -16,15 +16,28 @@ $(OSDI): models/nanowire.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# Draw the hold core with Magic into build/layout
+LAYOUTS := $(foreach cell,hold_pair hold_ota cross_comp,build/layout/$(cell).gds)
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/core.tcl
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+# Picture of the drawn core for the documents
+layout-plot: $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot.py
+
 # Run the channel with the 1 uA wire and print its figures
-channel: $(OSDI)
+channel: $(OSDI) $(LAYOUTS)
 	signoff sim signoff/channel.toml gap_1u --corner $(CORNER)
 	@cat build/signoff/channel.sim.gap_1u/spec/table.md
 
 unit: $(OSDI)
 	$(PYTHON) -m pytest -v
 
-signoff: $(OSDI)
+signoff: $(OSDI) $(LAYOUTS)
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -40,6 +53,22 @@ f1: $(OSDI)
 # Block testbenches at the typical corner
 blocks: $(OSDI)
 	$(PYTHON) scripts/run_bench.py $(BLOCK_BENCHES)
+
+# Ramp halves over 30 mismatch samples at the slow corner, outside CI
+ramp-mismatch: $(OSDI)
+	{ echo "make ramp-mismatch: signoff sim signoff/channel.toml ramp --corner ss_cold --samples 30 (schematic)"; \
+	  signoff sim signoff/channel.toml ramp --corner ss_cold --samples 30; \
+	  echo "Halves of each sample, from its run log:"; \
+	  for log in build/signoff/channel.sim.ramp/spec/ramp/ss_cold_sample_*/run.log; do \
+	    echo "$$(basename $$(dirname $$log)): $$(grep -h '^t_up_ms\|^t_dn_ms' $$log | tr '\n' ' ')"; \
+	  done | sort -V; } 2>&1 | tee doc/ramp_mismatch_runs.txt
+
+# Block testbenches at the crossings of the supply, temperature and passive ranges, outside CI
+CROSSINGS := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
+corner-crossings: $(OSDI)
+	{ echo "make corner-crossings: $(PYTHON) scripts/run_bench.py (schematic) at $(CROSSINGS)"; \
+	  $(PYTHON) scripts/run_bench.py $(BLOCK_BENCHES) $(addprefix --corner ,$(CROSSINGS)); } 2>&1 \
+	  | tee doc/corner_crossing_runs.txt
 
 clean:
 	rm -rf build

@@ -27,12 +27,4 @@ xc11p xflag_b out vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 p
 xc11n xflag_b out vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xc12p xflag xflag_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xc12n xflag xflag_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-
-cw_ctail ctail vss 5f
-cw_a a vss 5f
-cw_b b vss 5f
-cw_o1 o1 vss 5f
-cw_out out vss 5f
-cw_xflag_b xflag_b vss 10f
-cw_xflag xflag vss 10f
 .ends

@@ -98,26 +98,4 @@ xmsdch isns vcn sn vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=2.4 as=2.4 pd=9.2
 
 * integrating capacitor, sets w_u with gm
 xcvg vg vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-
-cw_pb pb vss 5f
-cw_vcn vcn vss 5f
-cw_bcn bcn vss 5f
-cw_vcp vcp vss 5f
-cw_bcp bcp vss 5f
-cw_tail tail vss 10f
-cw_f1 f1 vss 10f
-cw_f2 f2 vss 10f
-cw_p1 p1 vss 10f
-cw_p2 p2 vss 10f
-cw_t1 t1 vss 5f
-cw_t2 t2 vss 5f
-cw_tu tu vss 5f
-cw_tr tr vss 5f
-cw_nd nd vss 5f
-cw_sd sd vss 5f
-cw_so so vss 5f
-cw_su su vss 5f
-cw_sn sn vss 5f
-cw_isns isns vss 5f
-cw_vg vg vss 10f
 .ends
