@@ -12,6 +12,12 @@ xmpn2 qn q n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps
 xmnn1 qn set vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmnn2 qn q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
+* Hold the state on 0.2 pF per side
+* Gear integration still needs these: with 10 us steps the pair jumped to its other state in
+* one step during a kick elsewhere, with set and reset both idle.
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcqn qn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * Delay the turn by about 1 us
 * The ramp reverses only after the latch has flipped, because a set or reset pulse cut short
 * by the ramp's own reversal can leave the pair part-way and make CH chatter at the turn.

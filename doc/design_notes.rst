@@ -80,12 +80,67 @@ about 20 us (a current-starved inverter into a MIM capacitor).
 Ramp loop settled at a mid-level CH
 -----------------------------------
 
-With time steps of 1 to 20 us, ngspice settled the loop of window comparator, latch and
-ramp at a mid-level CH drawing about 0.9 mA, or flipped the latch back after a turn
-(``benches/ramp_tb.sp`` at tt, schematic). The
-latch now delays CH by about 1 us through a weak inverter into 1.8 pF, so the set or reset
-pulse saturates and the latch has flipped before the ramp reverses, and each latch node
-carries 0.2 pF. The delay adds about 0.1 mV of overshoot at each end.
+With time steps of 1 to 20 us and the trapezoidal rule, ngspice settled the loop of window
+comparator, latch and ramp at a mid-level CH drawing about 0.9 mA, or flipped the latch back
+after a turn (``benches/ramp_tb.sp`` at tt, schematic). The latch delays CH by about 1 us
+through a weak inverter into 1.8 pF, so the set or reset pulse saturates and the latch has
+flipped before the ramp reverses. The delay adds about 0.1 mV of overshoot at each end.
+
+False turn under the trapezoidal rule
+-------------------------------------
+
+The 10 uA run ended 13.4 ms in on a CH edge at 2.78 V, because the ramp latch flipped while
+set and reset both sat within 1 mV of ground during a kick. The trapezoidal rule with 5 us
+steps rang the latch's nodes. Every channel transient now runs with ``method=gear`` (the
+``[spice]`` options of ``signoff/channel.toml``), and the same run reads one XFLAG edge per
+crossing, a gap of +2 mV, linearity of 0.072 % and 0.049 % of span and 43.7 uA
+(``signoff sim signoff/channel.toml gap_10u --corner tt``, schematic, before the ramp and
+kick changes below).
+
+Turn chatter without the latch delay
+------------------------------------
+
+With gear integration the latch's delay looked like a solver workaround, so it was removed
+together with the 0.2 pF on each latch node. The ramp blocks alone then made CH chatter at a
+turn in 5 of 30 mismatch samples at ss_cold (halves of 10 to 20 ns, and in one sample a
+12 us oscillation at the bottom), with ``signoff sim signoff/channel.toml ramp --corner
+ss_cold --samples 30`` (schematic). A set or reset pulse that the ramp's own reversal cuts
+short leaves the pair part-way, which is a property of the loop and not of the solver. The
+delay is back. Its slow node now drives an inverter whose current is held to a few uA by
+always-on long devices, where the first cut's plain inverter drew a crowbar current. The
+same 30 samples turn cleanly.
+
+A Schmitt trigger was tried first in that place. At ff, 4.5 V, 70 C with the passives low
+(``python3 scripts/run_bench.py benches/ramp_tb.sp --corner ff_hot_low_supply``), its output
+flipped back at the first test-mode turn with 1 us solver steps, and CH chattered five times
+in 40 us. The same deck with 20 ns steps turned once, so the bistable Schmitt was at the
+mercy of the step size. The current-limited inverter has no second state and turns once
+with 1 us steps.
+
+Latch flipped with idle inputs under gear
+-----------------------------------------
+
+Without the 0.2 pF on each latch node, the power-up run at tt (``signoff sim
+signoff/channel.toml startup --corner tt``, schematic, 10 us maximum step) lowered CH at
+2.78 V in the first rising half. The saved nodes show the pair going from q = 5.0 V to
+0.4 V in one 4 ns step after a 2.5 us step, with set and reset both at 0 V, while the kick
+of the time fired elsewhere. That is the solver, with gear as with the trapezoidal rule, so
+the 0.2 pF per side is kept. With it the same deck runs past that point with CH high.
+
+Ramp halves spread over mismatch
+--------------------------------
+
+The first run of 30 mismatch samples of the ramp blocks at ss_cold (same command, with the
+delay back) gave halves of 22.4 to 29.5 ms rising and 24.5 to 31.1 ms falling, a spread of
+5.7 % (one sigma) that takes the falling half past 30 ms, and the nominal halves were 6 %
+apart. Single 4 x 4 um and 6 x 6 um mirror devices in the bias block set most of the spread,
+because up and down moved together (correlation 0.76). Every mirror device of the bias block
+is now four units of four times that area, which brought the spread to 3.5 % rising and 2.1 % falling. The
+ramp reference has 26 units instead of 25, and the p side copies 14 units into 15 reference
+units, which evens the halves to within 1 % at tt. Nominal halves are 22.7 and 21.9 ms at
+tt (``signoff sim signoff/channel.toml ramp --corner tt``) and 18.6 and 18.5 ms at ff_hot,
+and the 30 samples at ss_cold lie within 23.6 to 26.7 ms (``make ramp-mismatch``, recorded
+in ``doc/ramp_mismatch_runs.txt``).
 
 Replica current off by DIBL
 ---------------------------
