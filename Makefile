@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: all model layout layout-plot channel test unit signoff f1 blocks ramp-mismatch corner-crossings clean
+.PHONY: all model layout layout-plot channel test unit signoff f1 blocks ramp-mismatch corner-crossings jitter clean
 
 all: channel
 
@@ -69,6 +69,11 @@ corner-crossings: $(OSDI)
 	{ echo "make corner-crossings: $(PYTHON) scripts/run_bench.py (schematic) at $(CROSSINGS)"; \
 	  $(PYTHON) scripts/run_bench.py $(BLOCK_BENCHES) $(addprefix --corner ,$(CROSSINGS)); } 2>&1 \
 	  | tee doc/corner_crossing_runs.txt
+
+# XFLAG timing jitter, an estimate from .noise at tt, outside CI
+jitter: $(OSDI)
+	{ echo "make jitter: $(PYTHON) scripts/run_bench.py benches/xflag_jitter.sp (schematic, tt; an estimate from .noise)"; \
+	  $(PYTHON) scripts/run_bench.py benches/xflag_jitter.sp; } 2>&1 | tee doc/jitter_runs.txt
 
 clean:
 	rm -rf build

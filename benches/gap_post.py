@@ -7,8 +7,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from readout.measure import (MeasureError, average, crossing_shift, edges_from_table, edges_per_turn,
-                             exact_gap, figure, line_deviation_pct, read_halves, read_period,
+from readout.measure import (MeasureError, average, crossing_shift, edge_charge, edges_from_table,
+                             edges_per_turn, exact_gap, figure, line_deviation_pct, read_halves, read_period,
                              read_table, rounded_codes, strip_vectors, worst)
 
 
@@ -103,6 +103,8 @@ def main():
         figure("idd_ua", (supply - wire) * 1e6)
         figure("idd_peak_ua", max(value for moment, value in zip(time, table["idd"])
                                   if start <= moment <= end) * 1e6)
+        moments = [edge.time for edge in edges if start <= edge.time <= end]
+        figure("idd_edge_charge_pc", edge_charge(time, table["idd"], moments, supply) * 1e12)
         figure("iwire_ua", wire * 1e6)
     except (MeasureError, KeyError) as error:
         print(f"gap_post: no supply current: {error}", file=sys.stderr)

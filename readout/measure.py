@@ -363,3 +363,19 @@ def crossing_shift(table, edge_time, direction, vcross, start, end, kick_mv=50.0
     scale = rate * 1e3
     return Shift(total_mv=scale * (edge_time - ideal), lag_mv=scale * (kick - ideal),
                  kick_mv=scale * (comparator - kick), comp_mv=scale * (edge_time - comparator))
+
+
+def edge_charge(time, values, moments, baseline, window=30e-6):
+    """Largest charge above baseline drawn within window of any of the moments, in coulombs.
+
+    A gate driven by a slow node conducts for microseconds and draws nanocoulombs; an edge
+    that charges its load draws picocoulombs.
+    """
+    if not moments:
+        raise MeasureError("no edge to measure the supply charge at")
+    worst = 0.0
+    for moment in moments:
+        start, end = max(time[0], moment - window), min(time[-1], moment + window)
+        excess = [value - baseline for value in values]
+        worst = max(worst, average(time, excess, start, end) * (end - start))
+    return worst

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from readout.measure import (CLOCK_HZ, Edge, MeasureError, average, crossing_shift, edges_per_turn, exact_gap,
+from readout.measure import (CLOCK_HZ, Edge, MeasureError, average, crossing_shift, edge_charge, edges_per_turn,
+                             exact_gap,
                              gap_code, line_deviation_pct, read_edges, read_period, read_table, rounded_codes,
                              strip_vectors, tick, turnarounds, worst)
 
@@ -300,3 +301,36 @@ def test_edges_per_turn_counts_a_bounce():
 def test_edges_per_turn_of_clean_turns():
     edges = [Edge(moment, "ch", level) for moment, level in ((0.2e-3, 1), (20.2e-3, 0), (41e-3, 1))]
     assert edges_per_turn(edges, "ch") == [1, 1, 1]
+
+
+# Supply charge at the edges
+
+def supply_with_pulses(pulses):
+    """40 uA with rectangular pulses of (start, width, height) on a 10 ns grid."""
+    time = [index * 1e-8 for index in range(20001)]
+    values = []
+    for moment in time:
+        extra = sum(height for start, width, height in pulses if start <= moment < start + width)
+        values.append(40e-6 + extra)
+    return time, values
+
+
+def test_edge_charge_of_a_crowbar_pulse():
+    # 1 mA for 2 us at 100 us is 2 nC
+    time, values = supply_with_pulses([(100e-6, 2e-6, 1e-3)])
+    assert edge_charge(time, values, [101e-6], 40e-6) == pytest.approx(2e-9, rel=0.02)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_charge_takes_the_larger_of_two(order):
+    # 2 mA for 10 ns (20 pC) at one edge and 1 mA for 1 us (1 nC) at another, either order
+    pulses = [(50e-6, 1e-8, 2e-3), (150e-6, 1e-6, 1e-3)][::order]
+    time, values = supply_with_pulses(pulses)
+    moments = [start for start, _, _ in pulses]
+    assert edge_charge(time, values, moments, 40e-6) == pytest.approx(1e-9, rel=0.02)
+
+
+def test_edge_charge_without_edges_fails():
+    time, values = supply_with_pulses([])
+    with pytest.raises(MeasureError, match="no edge"):
+        edge_charge(time, values, [], 40e-6)
