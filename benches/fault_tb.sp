@@ -1,5 +1,4 @@
 Fault comparators with a follower pair held at VREF
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/fault_comp.spice
 .param vdd=5 vddl=1.8
 
@@ -12,7 +11,7 @@ rvref vref_src vref 1k
 rlo lo lo_edge 1k
 rhi hi hi_edge 1k
 vcap vg vg_fc dc 0 ac 1
-xfc vdd_fc 0 vref vg_fc ib_n ib_p lo_edge hi_edge fault_n fault_p fault_comp
+xfc vdd_fc 0 sens_p vg_fc ib_n ib_p lo_edge hi_edge fault_n fault_p fault_comp
 cln fault_n 0 20f
 clp fault_p 0 20f
 
@@ -30,8 +29,7 @@ evg vg vref_src vref_src sens_p 1e4
 vvdd vdd 0 {vdd}
 vref vref_src 0 2.5
 
-* Window edges through 1 kOhm, 50 ns edges
-* Give each flop one edge before the measured one, because the operating point can leave it metastable.
+* Clock edges through 1 kOhm, 50 ns edges, two for each flop
 vlo lo 0 pulse(0 {vdd} 5u 50n 50n 5u 20u)
 vhi hi 0 pulse(0 {vdd} 15u 50n 50n 5u 20u)
 
@@ -41,8 +39,10 @@ xn20 vdd vref_src lo hi fn_n20 fp_n20 vg_n20 sp_n20 front iw=20n
 xp2 vdd vref_src lo hi fn_p2 fp_p2 vg_p2 sp_p2 front iw=-2.45n
 xp20 vdd vref_src lo hi fn_p20 fp_p20 vg_p20 sp_p20 front iw=-20n
 
-* Comparator trip points, VG from a swept source
-vgsweep vgs 0 2.5
+* Comparator trip points, VG ramped up and down through each replica level
+* Average the two trip points of each comparator, so that its delay cancels. A dc sweep
+* stalls in gmin stepping wherever the Schmitt triggers and flops switch.
+vgsweep vgs 0 pwl(0 2.5 50u 2.5 60u 2.86 560u 3.06 1060u 2.86 1070u 1.64 1570u 1.84 2070u 1.64)
 iibn_off vdd ib_n_off 1u
 iibp_off vdd ib_p_off 1u
 xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
@@ -51,7 +51,7 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
 .save v(vg_n2) v(vg_n20) v(vg_p2) v(vg_p20) v(sp_n2) v(sp_p2)
 .save v(xn2.xfc.ven) v(xn20.xfc.ven) v(xp2.xfc.vep) v(xp20.xfc.vep)
 .save i(v.xn2.vsup) i(v.xp20.vsup)
-.save v(vgs) v(xoff.rawn) v(xoff.rawp) v(xoff.ven) v(xoff.vep)
+.save v(vgs) v(xoff.o2n) v(xoff.o2p) v(xoff.ven) v(xoff.vep)
 .save i(v.xn2.vcap) i(v.xp2.vcap)
 .save @m.xn2.xfc.xmrn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xp2.xfc.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
 * Use gear and 10 ns steps: wider trapezoidal steps across a clock edge can flip the flops
@@ -87,26 +87,30 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
   echo "margin_p_2na_mv = $&margin_p_2na_mv"
   echo "margin_p_20na_mv = $&margin_p_20na_mv"
 
-  * Latched verdicts after both edges, 1 = fault
+  * Latched verdicts after the first edge and after the second, 1 = fault
+  meas tran qn2a FIND v(fn_n2) AT=14u
+  meas tran qn20a FIND v(fn_n20) AT=14u
+  meas tran qp2a FIND v(fp_p2) AT=24u
+  meas tran qp20a FIND v(fp_p20) AT=24u
   meas tran qn2 FIND v(fn_n2) AT=44u
   meas tran qn20 FIND v(fn_n20) AT=44u
   meas tran qp2 FIND v(fp_p2) AT=44u
   meas tran qp20 FIND v(fp_p20) AT=44u
   let fault_n_2na = 0
-  if qn2 > 2.5
+  if qn2a > 2.5 & qn2 > 2.5
     let fault_n_2na = 1
   end
-  let fault_n_20na = 0
-  if qn20 > 2.5
-    let fault_n_20na = 1
+  let fault_n_20na = 1
+  if qn20a < 2.5 & qn20 < 2.5
+    let fault_n_20na = 0
   end
   let fault_p_2na = 0
-  if qp2 > 2.5
+  if qp2a > 2.5 & qp2 > 2.5
     let fault_p_2na = 1
   end
-  let fault_p_20na = 0
-  if qp20 > 2.5
-    let fault_p_20na = 1
+  let fault_p_20na = 1
+  if qp20a < 2.5 & qp20 < 2.5
+    let fault_p_20na = 0
   end
   echo "fault_n_2na = $&fault_n_2na"
   echo "fault_n_20na = $&fault_n_20na"
@@ -121,24 +125,17 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
   echo "i_supply_ua = $&i_supply_ua"
   echo "i_supply_p20_ua = $&i_supply_p20_ua"
 
-  * Comparator offsets, trip point minus replica voltage, coarse then fine
-  dc vgsweep 2.6 3.4 10m
-  meas dc vtc_n FIND v(vgs) WHEN v(xoff.rawn)=2.5
-  let lo_n = vtc_n - 10m
-  let hi_n = vtc_n + 10m
-  dc vgsweep $&lo_n $&hi_n 0.25m
-  meas dc vtrip_n FIND v(vgs) WHEN v(xoff.rawn)=2.5
-  meas dc ve_n FIND v(xoff.ven) AT=$&vtrip_n
-  let offset_n_mv = (vtrip_n - ve_n)*1000
+  * Comparator offsets, mean trip point minus replica voltage
+  tran 0.2u 2.08m 0 0.5u
+  meas tran vup_n FIND v(vgs) WHEN v(xoff.o2n)=2.5 FALL=1
+  meas tran vdn_n FIND v(vgs) WHEN v(xoff.o2n)=2.5 RISE=1
+  meas tran ve_n FIND v(xoff.ven) WHEN v(xoff.o2n)=2.5 FALL=1
+  let offset_n_mv = ((vup_n + vdn_n)/2 - ve_n)*1000
   echo "offset_n_mv = $&offset_n_mv"
-  dc vgsweep 1.3 2.1 10m
-  meas dc vtc_p FIND v(vgs) WHEN v(xoff.rawp)=2.5
-  let lo_p = vtc_p - 10m
-  let hi_p = vtc_p + 10m
-  dc vgsweep $&lo_p $&hi_p 0.25m
-  meas dc vtrip_p FIND v(vgs) WHEN v(xoff.rawp)=2.5
-  meas dc ve_p FIND v(xoff.vep) AT=$&vtrip_p
-  let offset_p_mv = (vtrip_p - ve_p)*1000
+  meas tran vup_p FIND v(vgs) WHEN v(xoff.o2p)=2.5 RISE=1
+  meas tran vdn_p FIND v(vgs) WHEN v(xoff.o2p)=2.5 FALL=2
+  meas tran ve_p FIND v(xoff.vep) WHEN v(xoff.o2p)=2.5 RISE=1
+  let offset_p_mv = ((vup_p + vdn_p)/2 - ve_p)*1000
   echo "offset_p_mv = $&offset_p_mv"
 
   * VG pin capacitance at 10 kHz
