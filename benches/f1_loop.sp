@@ -29,7 +29,7 @@ ibk1 vdd ib_kick1 1u
 ibx1 vdd ib_xcmp1 1u
 xpair1 vdd 0 vg1 sp1 hold_pair
 xota1 vdd 0 vref spin1 vg1 ib_ota1 isns1 hold_ota
-xkick1 vdd 0 vg1 ch_ac chb_ac xflag1 xflag_b1 low high ib_kick1 isns1 crossing_kick
+xkick1 vdd 0 vref vg1 ch_ac chb_ac low high ib_kick1 isns1 crossing_kick
 xcmp1 vdd 0 vg1 vref ib_xcmp1 xflag1 xflag_b1 cross_comp
 cpad1 sp1 0 0.5p
 cw_fault_stand_in_n1 vg1 0 30f
@@ -44,7 +44,7 @@ ibk2 vdd ib_kick2 1u
 ibx2 vdd ib_xcmp2 1u
 xpair2 vdd 0 vg2 sp2 hold_pair
 xota2 vdd 0 vref spin2 vg2 ib_ota2 isns2 hold_ota
-xkick2 vdd 0 vg2 ch_ac chb_ac xflag2 xflag_b2 low high ib_kick2 isns2 crossing_kick
+xkick2 vdd 0 vref vg2 ch_ac chb_ac low high ib_kick2 isns2 crossing_kick
 xcmp2 vdd 0 vg2 vref ib_xcmp2 xflag2 xflag_b2 cross_comp
 cpad2 sp2 0 0.5p
 cw_fault_stand_in_n2 vg2 0 30f
@@ -72,7 +72,7 @@ nsens sens_n sens_p wire
 cpad3 sens_p 0 0.5p
 xpair3 vdd 0 vg sens_p hold_pair
 xota3 vdd 0 vref sens_p vg ib_ota3 isns hold_ota
-xkick3 vdd 0 vg ch ch_b xflag xflag_b low high ib_kick3 isns crossing_kick
+xkick3 vdd 0 vref vg ch ch_b low high ib_kick3 isns crossing_kick
 xcmp3 vdd 0 vg vref ib_xcmp3 xflag xflag_b cross_comp
 cw_fault_stand_in_n3 vg 0 30f
 cw_fault_stand_in_p3 vg 0 30f

@@ -29,7 +29,7 @@ ibk1 vdd ib_kick1 1u
 ibx1 vdd ib_xcmp1 1u
 xpair1 vdd 0 vg1 sp1 hold_pair
 xota1 vdd 0 vref spin1 vg1 ib_ota1 isns1 hold_ota
-xkick1 vdd 0 vg1 ch ch_b xflag1 xflag_b1 test_h test_hb ib_kick1 isns1 crossing_kick
+xkick1 vdd 0 vref vg1 ch ch_b test_h test_hb ib_kick1 isns1 crossing_kick
 xcmp1 vdd 0 vg1 vref ib_xcmp1 xflag1 xflag_b1 cross_comp
 cpad1 sp1 0 0.5p
 ibfn1 vdd ib_fltn1 1u
@@ -47,7 +47,7 @@ ibk2 vdd ib_kick2 1u
 ibx2 vdd ib_xcmp2 1u
 xpair2 vdd 0 vg2 sp2 hold_pair
 xota2 vdd 0 vref spin2 vg2 ib_ota2 isns2 hold_ota
-xkick2 vdd 0 vg2 ch ch_b xflag2 xflag_b2 test_h test_hb ib_kick2 isns2 crossing_kick
+xkick2 vdd 0 vref vg2 ch ch_b test_h test_hb ib_kick2 isns2 crossing_kick
 xcmp2 vdd 0 vg2 vref ib_xcmp2 xflag2 xflag_b2 cross_comp
 cpad2 sp2 0 0.5p
 ibfn2 vdd ib_fltn2 1u

@@ -7,7 +7,7 @@ xbias vdd vss ibias ib_ota ib_kick ib_xcmp ib_fltn ib_fltp ib_wlo ib_whi ib_ramp
 
 * hold core
 xota vdd vss vref sens_p vg ib_ota isns hold_ota
-xkick vdd vss vg ch5 ch5_b xflag5 xflag5_b test_h test_hb ib_kick isns crossing_kick
+xkick vdd vss vref vg ch5 ch5_b test_h test_hb ib_kick isns crossing_kick
 xpair vdd vss vg sens_p hold_pair
 xcross vdd vss vg vref ib_xcmp xflag5 xflag5_b cross_comp
 

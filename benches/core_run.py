@@ -1,0 +1,326 @@
+"""Hold core through one crossing each way: kick pulses, SENS_P error and crossing shift."""
+
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from readout.measure import (MeasureError, crossings, figure, read_table, strip_vectors, value_at,
+                             write_spiceinit)
+
+LEAD = 0.7e-3
+POST = 0.25e-3
+FAST_RATE = 3000.0
+SETTLE = 50e-6
+
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    label: str
+    sensor: str
+    rate: float
+    vcross: float
+    test: int
+    recovery: bool = False
+
+
+CASES = [
+    Case("w100n", "100 nA wire at 90 V/s", "100n", 90.0, 0.3, 0),
+    Case("w10u", "10 uA wire at 90 V/s", "10u", 90.0, 0.3, 0),
+    Case("test", "test resistor at 360 V/s", "resistor", 360.0, 0.0, 1),
+    Case("recovery", "1 uA wire, VG started on the wrong side", "1u", 90.0, 0.3, 0, recovery=True),
+]
+
+
+def schedule(case):
+    """SENS_N corners, CH edges and the ideal crossing times of one case.
+
+    The operating point starts below the wire's forward crossing with SENS_N under VREF, so the
+    wire's undecided direction state still asks for the NMOS follower, and a fast pre-roll then
+    sets that state. The ramp reaches each crossing at the case's rate after LEAD. The stretch
+    between the crossings (turn at 3.4 V for a wire) is swept fast while the kick is done, so
+    both crossings fit in under 3 ms.
+    """
+    rate, forward, backward = case.rate, 2.5 + case.vcross, 2.5 - case.vcross
+    start_level = forward - rate * LEAD
+    first = min(start_level - 0.05, 2.45)
+    start = (start_level - first) / FAST_RATE
+    points = [(0.0, first), (start, start_level)]
+    t_forward = start + LEAD
+    t = t_forward + POST
+    level = forward + rate * POST
+    points.append((t, level))
+    resume = backward + rate * (LEAD + SETTLE)
+    top = 3.4 if case.sensor != "resistor" else resume
+    t += (top - level) / FAST_RATE
+    points.append((t, top))
+    if top != resume:
+        t += (top - resume) / FAST_RATE
+        points.append((t, resume))
+    t_fast_end = t
+    t_backward = t + LEAD + SETTLE
+    t_stop = t_backward + POST
+    points.append((t_stop, backward - rate * POST))
+    ch_rise = 20e-6 if case.recovery else start + SETTLE
+    ch_fall = t_fast_end + SETTLE
+    return points, ch_rise, ch_fall, t_forward, t_backward, t_stop
+
+
+def pwl(points):
+    return " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
+
+
+def sensor_lines(case):
+    if case.sensor == "resistor":
+        # Same device and length as the test switch's resistor
+        return "xrt sens_p sens_n 0 sky130_fd_pr__res_xhigh_po_0p69 l=317"
+    return f".model wire nanowire ipk={case.sensor}\nnsens sens_n sens_p wire"
+
+
+def front(title):
+    return f"""{title}
+.include {os.environ['SIGNOFF_HEADER']}
+.include {os.environ['SIGNOFF_NETLIST']}
+.option method=gear itl1=500
+
+* supplies, the kick on its own
+vdd vdd 0 {{vdd}}
+vdd_kick vdd_kick 0 {{vdd}}
+
+* reference and bias through their source impedance
+vref_source vref_source 0 2.5
+rref vref_source vref 1k
+iibias 0 ibias 1u
+ribias ibias 0 10g
+xbias vdd 0 ibias ib_ota ib_kick ib_xcmp ib_fltn ib_fltp ib_wlo ib_whi ib_ramp ib_buf bias
+"""
+
+
+def hold_deck(case):
+    """The hold loop alone at the start of the ramp, for its operating point."""
+    points = schedule(case)[0]
+    return front(f"Hold loop operating point, {case.label}") + f"""
+xota vdd 0 vref sens_p vg ib_ota isns hold_ota
+xpair vdd 0 vg sens_p hold_pair
+visns isns 0 1.6
+vramp ramp 0 {points[0][1]:.6g}
+rramp ramp sens_n 1k
+cpad_p sens_p 0 0.5p
+cpad_n sens_n 0 0.5p
+{sensor_lines(case)}
+.nodeset v(vg)=3.1 v(sens_p)=2.5
+
+.control
+op
+echo "hold_vg = $&v(vg)"
+echo "hold_sens_p = $&v(sens_p)"
+.endc
+.end
+"""
+
+
+def deck(case, vg, sens_p):
+    points, ch_rise, ch_fall, _, _, t_stop = schedule(case)
+    ch = [(0, 0), (ch_rise, 0), (ch_rise + 20e-9, 1), (ch_fall, 1), (ch_fall + 20e-9, 0)]
+    ch_wave = " ".join(f"{t:.9g} {{{level}*vdd}}" for t, level in ch)
+    ch_b_wave = " ".join(f"{t:.9g} {{{1 - level}*vdd}}" for t, level in ch)
+    # Start VG and SENS_P where the hold loop alone settles, or VG on the wrong side
+    if case.recovery:
+        start = ".ic v(vg)=1.9 v(sens_p)=2.5 v(xcross.out)=5 v(xflag_b)=0"
+    else:
+        start = f".ic v(vg)={vg:.6f} v(sens_p)={sens_p:.6f} v(xcross.out)=0 v(xflag_b)=5"
+    return front(f"Hold core crossings, {case.label}") + f"""
+* hold core with the fault comparators on vg, the loop first as in the hold deck so that
+* a mismatch sample draws the same values for it in both
+xota vdd 0 vref sens_p vg ib_ota isns hold_ota
+xpair vdd 0 vg sens_p hold_pair
+xkick vdd_kick 0 vref vg ch ch_b test_h test_hb ib_kick isns crossing_kick
+xcross vdd 0 vg vref ib_xcmp xflag xflag_b cross_comp
+xfault vdd 0 vref vg ib_fltn ib_fltp ch ch_b fault_n fault_p fault_comp
+cw_vg vg 0 15f
+cw_sens_p sens_p 0 20f
+cw_isns isns 0 5f
+
+* half direction and test mode from 5 V drivers
+vch ch_source 0 pwl({ch_wave})
+rch ch_source ch 1k
+vch_b ch_b_source 0 pwl({ch_b_wave})
+rch_b ch_b_source ch_b 1k
+vtest test_source 0 {{{case.test}*vdd}}
+rtest test_source test_h 1k
+vtest_b test_b_source 0 {{{1 - case.test}*vdd}}
+rtest_b test_b_source test_hb 1k
+
+* ramp on sens_n, pads and the sensor
+vramp ramp 0 pwl({pwl(points)})
+rramp ramp sens_n 1k
+cpad_p sens_p 0 0.5p
+cpad_n sens_n 0 0.5p
+{sensor_lines(case)}
+
+{start}
+.ic v(xkick.done_b)=0 v(xkick.run)=0 v(xkick.ready)=0 v(xfault.s1_n)=0 v(xfault.m1_p)=0
+
+.save v(sens_n) v(sens_p) v(vref) v(vg) v(ch) v(xflag) v(xkick.run) v(xkick.wbuf) v(isns) i(vdd_kick)
+.tran 0.1u {t_stop:.6g} 0 2u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let idd_kick = -i(vdd_kick)
+wrdata core.dat v(sens_n) v(sens_p) v(vref) v(vg) v(ch) v(xflag) v(xkick.run) v(xkick.wbuf) v(isns) idd_kick
+.endc
+.end
+"""
+
+
+def ngspice(work, name, text):
+    (work / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice exited with {result.returncode}, see {work / (name + '.log')}")
+    # A failed operating point falls back to a transient start that ignores the initial states.
+    if "Transient op started" in log:
+        raise MeasureError(f"no operating point, see {work / (name + '.log')}")
+    return log
+
+
+def simulate(folder, case):
+    work = folder / case.name
+    work.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(work, ROOT / "build" / "nanowire.osdi")
+    print(f"core_run: {case.name}: {case.label}", flush=True)
+
+    # Take VG and SENS_P from the hold loop alone, whose operating point converges at once.
+    # The whole core, with its latches and nA nodes, can fail gmin and source stepping from
+    # a plain node set.
+    found = {}
+    for line in ngspice(work, "hold", hold_deck(case)).splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("hold_vg", "hold_sens_p"):
+            found[name] = float(value)
+    if len(found) != 2:
+        raise MeasureError(f"no hold loop operating point, see {work / 'hold.log'}")
+    ngspice(work, "run", deck(case, found["hold_vg"], found["hold_sens_p"]))
+    return strip_vectors(read_table(work / "core.dat"))
+
+
+def pulses(time, values, level, start, end):
+    """Rising crossings of level between start and end."""
+    return [moment for moment, sign in crossings(time, values, level) if sign > 0 and start <= moment < end]
+
+
+def edges(time, values, level, start, end):
+    return [moment for moment, _ in crossings(time, values, level) if start <= moment < end]
+
+
+def mean(time, values, start, end):
+    picked = [value for moment, value in zip(time, values) if start <= moment <= end]
+    if not picked:
+        raise MeasureError(f"no samples between {start:.6e} and {end:.6e} s")
+    return sum(picked) / len(picked)
+
+
+def crossing(table, case, direction, start, end, t_ideal):
+    """Figures of the crossing in the half from start to end; direction +1 rising, -1 falling."""
+    time = table["time"]
+    half_vdd = max(table["ch"]) / 2
+    sens_n, sens_p, vg, vref = table["sens_n"], table["sens_p"], table["vg"], table["vref"]
+    vcross = direction * case.vcross
+
+    # Rest level of SENS_P just before the crossing, where the loop still tracks
+    rest = mean(time, sens_p, t_ideal - 0.3e-3, t_ideal - 0.25e-3)
+    wire = [n - p for n, p in zip(sens_n, [rest] * len(sens_n))]
+    ideal = [moment for moment, _ in crossings(time, wire, vcross) if start <= moment < end]
+    if not ideal:
+        raise MeasureError("the ramp never reaches the crossing")
+    ideal = ideal[0]
+
+    # Count full pulses of run, each starting where it rose through a tenth of the supply,
+    # before VG has moved
+    rises = pulses(time, table["xkick.run"], 0.2 * half_vdd, start, end)
+    runs = [max(moment for moment in rises if moment <= full)
+            for full in pulses(time, table["xkick.run"], half_vdd, start, end)]
+    flags = edges(time, table["xflag"], half_vdd, max(start, ideal - 0.4e-3), end)
+    result = {"pulses": len(runs), "flag_edges": len(flags)}
+    if not flags:
+        raise MeasureError("no XFLAG edge")
+    t_flag = flags[0]
+    result["excursion_mv"] = 1e3 * max(abs(p - rest) for moment, p in zip(time, sens_p)
+                                       if ideal - 0.3e-3 <= moment < t_flag + 0.1e-3)
+    scale = direction * 1e3
+    result["shift_mv"] = scale * (value_at(time, sens_n, t_flag) - value_at(time, sens_n, ideal))
+    if runs:
+        t_kick = runs[0]
+        passed = [moment for moment, _ in crossings(time, [g - r for g, r in zip(vg, vref)], 0.0)
+                  if t_kick <= moment <= t_flag + 1e-9]
+        t_vref = passed[0] if passed else t_flag
+        result["error_mv"] = scale * (value_at(time, sens_p, t_kick) - value_at(time, vref, t_kick))
+        # The memory samples the OTA's output current as the window after the CH edge ends
+        sampled = [moment for moment, sign in crossings(time, table["xkick.wbuf"], half_vdd)
+                   if sign < 0 and start < moment < t_kick]
+        if sampled:
+            result["threshold_mv"] = scale * (value_at(time, sens_p, t_kick) - value_at(time, sens_p, sampled[0]))
+        result["lag_mv"] = scale * (value_at(time, sens_n, t_kick) - value_at(time, sens_n, ideal))
+        result["travel_mv"] = scale * (value_at(time, sens_n, t_vref) - value_at(time, sens_n, t_kick))
+        result["comp_mv"] = scale * (value_at(time, sens_n, t_flag) - value_at(time, sens_n, t_vref))
+        ends = [moment for moment, sign in crossings(time, table["xkick.run"], half_vdd) if sign < 0 and moment > t_kick]
+        if ends:
+            result["landing_mv"] = 1e3 * (value_at(time, vg, ends[0]) - value_at(time, vref, ends[0]))
+    return result
+
+
+def main():
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if variable not in os.environ:
+            print(f"core_run: {variable} is not set; run this through signoff", file=sys.stderr)
+            return 1
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "core"))
+
+    # Run only the cases named on the command line, if any
+    chosen = [case for case in CASES if case.name in sys.argv[1:]] or CASES
+
+    status = 0
+    counts = []
+    for case in chosen:
+        try:
+            table = simulate(folder, case)
+        except (MeasureError, KeyError) as error:
+            print(f"core_run: {case.name}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        _, ch_rise, ch_fall, t_forward, t_backward, t_stop = schedule(case)
+        total_edges = 0
+        for label, direction, start, end, t_ideal in (("f", 1, ch_rise, ch_fall, t_forward),
+                                                      ("b", -1, ch_fall, t_stop, t_backward)):
+            try:
+                result = crossing(table, case, direction, start, end, t_ideal)
+            except (MeasureError, KeyError) as error:
+                print(f"core_run: {case.name} {label}: {error}", file=sys.stderr)
+                status = 1
+                continue
+            for key, value in result.items():
+                figure(f"{case.name}_{label}_{key}", value)
+            counts.append(result["pulses"])
+            total_edges += result["flag_edges"]
+        figure(f"{case.name}_flag_edges", total_edges)
+        idd = table["idd_kick"]
+        figure(f"{case.name}_idd_kick_ua", 1e6 * mean(table["time"], idd, 0, t_stop))
+        figure(f"{case.name}_idd_kick_peak_ua", 1e6 * max(idd))
+
+    if counts:
+        figure("kick_pulses_max", max(counts))
+        figure("kick_pulses_min", min(counts))
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
