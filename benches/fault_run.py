@@ -34,9 +34,9 @@ TURN_SPREAD = 1e-3
 RUN_LIMIT = 33e-3
 AFTER_LAST_TURN = 40e-6
 
-# Limit the step to 2 us. With 5 us steps ngspice accepted time points with a flop in its
-# other state during kicks elsewhere in the channel, with clock and input idle.
-MAX_STEP = "2u"
+# Limit the step to 5 us. The first flops, at full strength, took their other state in one
+# 5 us step during kicks elsewhere in the channel; the starved loops hold at this step.
+MAX_STEP = "5u"
 
 SAVED = ["v(vdd)", "v(vddl)", "v(fault_n)", "v(fault_p)", "v(xchan.ch5)", "v(xchan.vg)",
          "v(xchan.xfault.ven)", "v(xchan.xfault.vep)", "v(xchan.vcap)", "v(sens_p)", "v(vref)"]
@@ -70,11 +70,13 @@ def deck(peak, turn):
     # half that ends there, and VG on the conducting follower.
     if turn == "bottom":
         start = (".ic v(xchan.vcap)=1.69 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0\n"
-                 ".nodeset v(xchan.vg)=3.0\n")
+                 ".nodeset v(xchan.vg)=3.0\n"
+                 ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0\n")
         next_edge = f"v(xchan.ch5) < {half_vdd()}"
     else:
         start = (".ic v(xchan.vcap)=3.31 v(xchan.xlatch.qn)=0 v(xchan.xflag5_b)=0\n"
-                 ".nodeset v(xchan.vg)=2.0\n")
+                 ".nodeset v(xchan.vg)=2.0\n"
+                 ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0\n")
         next_edge = f"v(xchan.ch5) > {half_vdd()}"
     saved = " ".join(SAVED)
     return f"""Fault flags, {peak} wire from the {turn} turn
