@@ -65,9 +65,11 @@ ramp-mismatch: $(OSDI)
 
 # Block testbenches at the crossings of the supply, temperature and passive ranges, outside CI
 CROSSINGS := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
-corner-crossings: $(OSDI)
+corner-crossings: $(OSDI) $(LAYOUTS)
 	{ echo "make corner-crossings: $(PYTHON) scripts/run_bench.py (schematic) at $(CROSSINGS)"; \
-	  $(PYTHON) scripts/run_bench.py $(BLOCK_BENCHES) $(addprefix --corner ,$(CROSSINGS)); } 2>&1 \
+	  $(PYTHON) scripts/run_bench.py $(BLOCK_BENCHES) $(addprefix --corner ,$(CROSSINGS)); \
+	  echo "make corner-crossings: signoff sim signoff/channel.toml core --corner ff_hot --at vdd=4.5 (extracted core)"; \
+	  signoff sim signoff/channel.toml core --corner ff_hot --at vdd=4.5 --samples 0; } 2>&1 \
 	  | tee doc/corner_crossing_runs.txt
 
 # XFLAG timing jitter, an estimate from .noise at tt, outside CI

@@ -4,8 +4,13 @@ Design review
 The plan of the channel was reviewed before any circuit was drawn, by reviewers who worked
 concrete cases through it. The table keeps each finding, its fix in this design and the
 test or run that covers it. Serious findings (F) each have a test or a recorded run. Minor
-findings (M) are settled in the design. The figures in the failing cases come from the reviewers' hand
+findings (M) are settled in the design. The figures in the failing cases of F and M come from the reviewers' hand
 calculations on the plan, not from a simulation.
+
+A second round read the first cut on transistors (R, figures from its own decks rerun at
+tt unless a corner is named) and the plan changed after it (S, hand calculations and a
+small model of the hold loop). A later reading of the plan gave five cases (C1 to C5). Where
+a case is the same fault as an R or S finding, its row names that finding.
 
 .. list-table::
    :header-rows: 1
@@ -40,10 +45,10 @@ calculations on the plan, not from a simulation.
        counter at the slow corner.
      - serious
      - The ramp current is a fixed ratio of IBIAS, divided from matched unit devices in one
-       operating region (``circuits/ramp_source.spice``), for halves of 16 to 24 ms.
-     - Half lengths printed by every gap bench at every corner. The run of 30 mismatch
-       samples of the halves at the slow corner is not made yet and stands in
-       ``signoff/pending``.
+       operating region (``circuits/ramp_source.spice``), for halves of 18 to 28 ms.
+     - Rows half_up and half_down at every corner and over 10 samples at tt;
+       ``make ramp-mismatch`` records 30 samples at the slow corner
+       (``doc/ramp_mismatch_runs.txt``).
    * - F4
      - The fault threshold had no defined sampling side and ignored the wire's
        displacement current, so the margins to the 2 nA and 20 nA wires fell to 1 to 13 %.
@@ -96,11 +101,92 @@ calculations on the plan, not from a simulation.
    * - M7
      - The logic could read a stale or partial half.
      - minor
-     - TEST through a fifth level shifter; the logic reports nothing until two CH edges
-       after reset or a TEST change.
+     - TEST through a fifth level shifter; the logic reports nothing until three CH edges
+       after reset or a TEST change (S3).
      - The logic is not built yet (``signoff/pending``).
    * - M8
      - The CI estimate was low.
      - minor
      - CI runs the short benches at every corner and keeps long sweeps as make targets.
      - ``.ci/run`` run time.
+   * - R1
+     - The 10 uA run ended 13.4 ms in on a false CH edge: the trapezoidal rule flipped the
+       ramp latch with both of its inputs idle during a kick.
+     - serious
+     - ``method=gear`` for every channel transient. The latch's 1 us delay stays, because
+       without it a runt set or reset pulse made CH chatter at a turn in 5 of 30 mismatch
+       samples.
+     - Every channel bench; rows turn_edges_100n, turn_edges_10u and turn_edges_startup
+       (one CH edge per turn); ``make ramp-mismatch``.
+   * - R2, C1
+     - The kick fired during tracking: four or five pulses 100 to 450 us before every
+       crossing, each pulling SENS_P 12 to 20 mV off, and a relaxation through a whole half
+       at ss_cold. Its trigger of about 1 mV lay inside the error that tracking itself needs.
+     - serious
+     - The kick samples the rest current of the OTA's sense node after each CH edge and
+       fires on about 4.7 mV of error beyond it toward the incoming follower (9.4 mV in test
+       mode), once per half, only while a replica shows the outgoing follower under 200 nA.
+       It lands at the incoming follower's 0.2 nA point and is released by about 23 mV of
+       error the other way (``circuits/crossing_kick.spice``).
+     - Core bench (``benches/core_run.py``): rows core_kick_at_most_once,
+       core_kick_at_least_once and core_flags_* at every corner, core_recovery for VG
+       started on the wrong side; the gap rows at every corner.
+   * - C2
+     - A comparison offset larger than a 1 mV kick threshold turns the kick on for a whole
+       half, and no bench ran with mismatch.
+     - serious
+     - The threshold sits near the loop's tracking limit (about 4 mV, 6 mV in test mode),
+       well above the comparison's offset.
+     - Rows core_kick_once_mismatch and core_kick_fires_mismatch over 10 fixed-seed samples,
+       and gap_100n_mismatch over 10 samples of the whole channel.
+   * - R3
+     - Supply spikes of 0.4 to 1.6 mA at every kick pulse and CH edge, from static gates on
+       slow nodes.
+     - serious
+     - The latch's delayed node drives an inverter held to a few uA by long devices. Every
+       slow node in the new kick drives gates through two limiters of at most 400 nA, and
+       the fault comparators' outputs pass Schmitt triggers before the flops.
+     - Every gap run prints the peak supply current (idd_peak_ua) and the charge drawn
+       within 30 us of each edge (idd_edge_charge_pc), with tests of that measure in
+       ``tests/test_measure.py``.
+   * - R4
+     - Three CH edges within 70 us at one turn, and latched fault flags that changed within
+       30 us of their edge.
+     - serious
+     - One CH edge per turn (R1). Each verdict is held for a whole period in a flop whose
+       loops are starved to 83 nA on 1 pF, and the replicas are sourced on SENS_P so that
+       the OTA's offset cancels.
+     - Rows turn_edges_* and the fault rows with their 30 mismatch samples; the fault
+       bench reads each flag 10 to 30 us after its edge and again before the next turn.
+   * - R5, C3
+     - ff_hot halves of 16.95 and 17.87 ms gave test halves of about 4.2 ms, and one clock
+       phase let the test-mode row pass while the reading could miss 15 mV.
+     - serious
+     - Halves of 18 to 28 ms (bias mirrors of four large units, ramp reference of 26 units,
+       a 14 to 15 p-side copy). Every gap bench judges the worst code over the 32 ways of
+       rounding the five edges' counts (gap_err_mv) and prints the unquantised gap.
+     - Rows half_up, half_down, test_half_up, test_half_down and their mismatch rows;
+       ``make ramp-mismatch``; tests of ``rounded_codes`` in ``tests/test_measure.py``.
+   * - S1
+     - A trigger on a fixed small follower current reads strong wires late: the 10 uA wire
+       by about 26 mV.
+     - serious
+     - The kick fires on the OTA's own error at V_th, gated by a 200 nA replica of the
+       outgoing follower and held to the incoming replica at 0.2 nA.
+     - Core bench shift parts at every corner; row gap_10u.
+   * - S2
+     - The worst of 64 clock phases understates quantisation: 1.75 mV against 7.0 mV in a
+       test half.
+     - serious
+     - As R5: 32 roundings of the five counts.
+     - ``tests/test_measure.py`` (a 512-count half reads -7 to +7 mV); every gap bench.
+   * - S3, C4, C5
+     - The logic could report the power-up half as valid (+882 mV for a 600 mV wire), assert
+       gap_valid for an open wire or a half without its crossing, and take a reset released
+       with CH high as an edge.
+     - serious
+     - Rules of the logic: three CH edges after reset or a TEST change, no valid period
+       whose halves differ by more than 25 %, gap_valid only with exactly the expected
+       crossings, clear fault flags and no overrange, edge registers loaded from the
+       settled synchronisers at reset.
+     - The logic is not built yet; its bench cases stand in ``signoff/pending``.
