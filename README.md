@@ -2,86 +2,128 @@
 
 This IP reads the voltage gap of one memristive silicon-nanowire biosensor on SKY130 5 V
 devices. The wire sits between SENS_P, held at VREF (2.5 V) by a regulation loop, and
-SENS_N, which a triangular ramp sweeps between VLO (1.6 V) and VHI (3.4 V) in 20 ms halves.
-The loop's OTA drives the common gate VG of a complementary source-follower pair that carries
-the wire current in subthreshold. At each zero crossing of the wire current, a crossing kick
-carries VG across the pair's dead zone and a hysteretic comparator raises or drops XFLAG. The
-logic times the crossings against the ramp halves on a 102.4 kHz clock and computes
+SENS_N, which a triangular ramp sweeps between VLO (1.6 V) and VHI (3.4 V) in halves of
+about 22 ms. The loop's OTA drives the common gate VG of a complementary source-follower
+pair that carries the wire current in subthreshold. At each zero crossing of the wire
+current, a crossing kick carries VG across the pair's dead zone and a hysteretic comparator
+raises or drops XFLAG. The logic times the crossings against the ramp halves on a 102.4 kHz
+clock and computes
 
     gap = 1800 mV * (t_f / T_up + t_b / T_dn - 1)
 
 so the capacitor value, the ramp current and the slope asymmetry cancel. Every analog block
-is a hand-written transistor-level subcircuit under `circuits/`.
+is a hand-written transistor-level subcircuit under `circuits/`. The core (follower pair,
+hold OTA with a common-centroid input pair, crossing comparator) is drawn in Magic by
+`layout/core.tcl` from the kit's device generators, and every channel bench simulates its
+extracted netlist.
 
 ```
  VREF ─►┌──────────────┐ VG ┌───────────────┐                     ┌──────────┐
         │ hold_ota     ├───►│ hold_pair     │─SENS_P──┐           │          │ ch
  SENS_P►│ crossing_kick│    └───────────────┘         │           │ level_   │ xflag
-        │              │◄─ CH (arm), XFLAG (disarm)   │ nanowire  │ shift x5 ├─► logic (VDDL)
+        │              │◄─ CH (arm)                   │ nanowire  │ shift x5 ├─► logic (VDDL)
         └──────────────┘                              │           │          │ fault_n, fault_p
         VG ─► cross_comp ──► XFLAG ───────────────────┼──────────►│          │ test_l
-        VG ─► fault_comp (replicas at 7 nA) ─► latched as each half ends     └──────────┘
+        VG ─► fault_comp (replicas at 7 nA) ─► taken as each half ends       └──────────┘
  TEST ─► test_switch (1 MOhm res_xhigh_po, force and sense switches) ─┤ SENS_N
  IBIAS ─► bias ─► ramp_source (50 pF MIM) ─► ramp_buffer (class AB) ──┘
                     ▲ CH        │
                     └ ramp_latch ◄── window_comp x2 (VLO, VHI)
 ```
 
+![Drawn core](doc/core_layout.png)
+
+The picture shows hold_pair, cross_comp and hold_ota (with its 7 pF MIM capacitor) as
+drawn. `make layout-plot` makes it from the layouts under `build/layout/`.
+
 ## Results
 
-All figures are from the schematic (transistor-level netlists with junction areas and
-estimated wire loads; no block is drawn yet), with the nanowire bench model of
-`models/nanowire.va`. The typical corner is tt, 5.0 V, 27 C; ss_cold is ss, 4.5 V, 0 C;
-ff_hot is ff, 5.5 V, 70 C. Every figure in the table comes from one run of
-`signoff run signoff/channel.toml` (the last step of `make test`), from the bench named in
-the last column; the run writes them to `build/signoff/channel/spec/values.csv`.
+Every figure below comes from one clean-clone run of `signoff run signoff/channel.toml`
+(the last step of `make test`), with the core extracted from its layout and every other block
+as its schematic, at tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives high) and ff_hot (ff,
+5.5 V, 70 C, passives low). Worst is the value farthest from the limit, with the corner or
+sample where it was read, and least and greatest span all corners and samples. Every gap
+figure is the worst code over the 32 ways of rounding the five edge counts.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Gap error, 1 uA wire | within +/-20 mV | 2 mV | 4 mV | 3 mV | gap_1u |
-| Gap error, 100 nA wire | within +/-20 mV | 3 mV | 7 mV | -1 mV | gap_100n |
-| Gap error, 10 uA wire | within +/-20 mV | no gap | no gap | no gap | gap_10u |
-| Flag edges per period, 100 nA wire | exactly 2 | 2 | 2 | 2 | gap_100n |
-| Flag edges per period, 10 uA wire | exactly 2 | no period | no period | no period | gap_10u |
-| Ramp linearity, up / down, 10 uA wire | at most 0.1 % of span | no period | no period | no period | gap_10u |
-| Ramp linearity, up / down, 1 uA wire (not a row) | | 0.036 / 0.049 % | 0.028 / 0.092 % | 0.037 / 0.049 % | gap_1u |
-| 2 nA wire flagged at both turns | 2 of 2 | 0 | 0 | 1 | fault |
-| 20 nA wire passed at both turns | 2 of 2 | 2 | 2 | 2 | fault |
-| Smallest fault comparator margin | | 37.9 mV | 36.7 mV | 38.9 mV | fault |
-| Loop phase margin, 100 nA to 10 uA | at least 45 deg | 70.3 deg | 72.6 deg | 67.2 deg | loop_ac |
-| Buffer phase margin, 100 nA to 10 uA | at least 45 deg | 78.7 deg | 79.3 deg | 78.4 deg | buffer_ac |
-| Ramp turnarounds after power-up | at least 2 | 2 | 2 | 3 | startup |
-| Test-mode gap | within +/-15 mV | 10 mV | 9 mV | 8 mV | test_mode |
-| Supply current without the sensor | at most 120 uA at tt | no period (44.9 uA on the 1 uA run) | | | gap_10u |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| gap error, 1 uA sensor, typical corner | at least -20, at most 20 | -3 | mV | tt | -3 | -3 | met on the schematic |
+| gap error, 1 uA sensor | at least -20, at most 20 | 51 | mV | ff_hot | -4 | 51 | missed on the schematic |
+| gap error, 100 nA sensor | at least -20, at most 20 | 41 | mV | ff_hot | -6 | 41 | missed on the schematic |
+| gap error, 10 uA sensor | at least -20, at most 20 |  | mV |  |  |  | not measured |
+| gap error, 100 nA sensor (stretch) | at least -10, at most 10 | 41 | mV | ff_hot | -6 | 41 | missed on the schematic (stretch) |
+| gap error, 10 uA sensor (stretch) | at least -10, at most 10 |  | mV |  |  |  | not measured (stretch) |
+| crossing-flag edges per ramp period, 100 nA sensor | at least 2, at most 2 | 2 | edges per period | tt | 2 | 2 | met on the schematic |
+| crossing-flag edges per ramp period, 10 uA sensor | at least 2, at most 2 |  | edges per period |  |  |  | not measured |
+| rising half, deviation from the line through its ends | at most 0.1 |  | % of span |  |  |  | not measured |
+| falling half, deviation from the line through its ends | at most 0.1 |  | % of span |  |  |  | not measured |
+| 2 nA wire flagged at both ramp ends | at least 2, at most 2 | 2 | polarities | tt | 2 | 2 | met on the schematic |
+| 20 nA wire passed at both ramp ends | at least 2, at most 2 | 2 | polarities | tt | 2 | 2 | met on the schematic |
+| 2 nA wire flagged, mismatch samples | at least 2, at most 2 |  | polarities |  |  |  | not measured |
+| 20 nA wire passed, mismatch samples | at least 2, at most 2 |  | polarities |  |  |  | not measured |
+| regulation loop phase margin, 100 nA to 10 uA | at least 45 |  | deg |  |  |  | not measured |
+| ramp buffer phase margin, 100 nA to 10 uA | at least 45 | 78.418 | deg | ff_hot isens=1e-07 | 78.418 | 83.044 | met on the schematic |
+| ramp turnarounds after power-up with the capacitor discharged | at least 2 | 1 | turnarounds | ss_cold | 1 | 3 | missed on the schematic |
+| gap read in test mode | at least -15, at most 15 | 108 | mV | ff_hot | 6 | 108 | missed on the schematic |
+| supply current without the sensor's, typical | at most 120 |  | uA |  |  |  | not measured |
+| model gap minus transistor gap, 100 nA sensor | at least -5, at most 5 |  | mV |  |  |  | not measured |
+| logic bench failures against the model | at most 0 |  | failures |  |  |  | not measured |
+| unknown output bits after reset | at most 0 |  | bits |  |  |  | not measured |
+| worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| violations after detailed routing | at most 0 |  | violations |  |  |  | not measured |
+| CH edges at each ramp turn, 100 nA wire | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
+| CH edges at each ramp turn, 10 uA wire | at most 1 |  | edges per turn |  |  |  | not measured |
+| CH edges at each ramp turn after power-up | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
+| rising half | at least 18, at most 28 | 18.627 | ms | ff_hot | 18.627 | 25.232 | met on the schematic |
+| falling half | at least 18, at most 28 | 18.48 | ms | ff_hot | 18.48 | 25.392 | met on the schematic |
+| rising half in test mode | at least 4.5 | 4.672 | ms | ff_hot | 4.672 | 6.3263 | met on the schematic |
+| falling half in test mode | at least 4.5 | 4.6347 | ms | ff_hot | 4.6347 | 6.3677 | met on the schematic |
+| gap error, 100 nA wire, mismatch samples | at least -20, at most 20 | 21 | mV | tt sample 6 | -10 | 21 | missed on the schematic |
+| spread of the unquantised gap over the mismatch samples | at most 3.3 | 7.5235 | mV | tt, sigma of 10 samples | 7.5235 | 7.5235 | missed on the schematic (stretch) |
+| rising half, mismatch samples | at least 18, at most 28 | 20.966 | ms | tt sample 4 | 20.966 | 23.084 | met on the schematic |
+| falling half, mismatch samples | at least 18, at most 28 | 21.322 | ms | tt sample 2 | 21.322 | 22.541 | met on the schematic |
+| largest number of kick pulses at one crossing, 100 nA and 10 uA wires and test resistor | at most 1 |  | pulses per crossing |  |  |  | not measured |
+| smallest number of kick pulses at one crossing | at least 1 |  | pulses per crossing |  |  |  | not measured |
+| largest number of kick pulses at one crossing, mismatch samples | at most 1 | 1 | pulses per crossing | tt sample 1 | 1 | 1 | met on the schematic |
+| smallest number of kick pulses at one crossing, mismatch samples | at least 1 | 1 | pulses per crossing | tt sample 1 | 1 | 1 | met on the schematic |
+| XFLAG edges through both crossings, 100 nA wire | at least 2, at most 2 |  | edges |  |  |  | not measured |
+| XFLAG edges through both crossings, 10 uA wire | at least 2, at most 2 |  | edges |  |  |  | not measured |
+| XFLAG edges through both crossings, test resistor at 360 V/s | at least 2, at most 2 |  | edges |  |  |  | not measured |
+| XFLAG edges after VG starts on the wrong side of the dead zone | at least 2, at most 2 |  | edges |  |  |  | not measured |
 
-The 10 uA run ends early at every corner on a false CH edge from the ramp latch, and the
-fault flops do not hold a flagged state. These rows and the parts that are not built yet
-stand in `signoff/pending`, each with its figure and reason. Runs at ss_cold take 15 to 25
-minutes each, against 1 to 2 minutes at tt, because the crossing kick fires repeatedly
-there (see `doc/design_notes.rst`), so a whole `make test` takes about 40 minutes on 8 cores.
+Everything that is not met stands in `signoff/pending` with its figures. At ff_hot the kick does
+not fire, SENS_P leaves VREF before each crossing, and the gap reads 41 to 57 mV high (see
+`doc/design_notes.rst`). The drawn core passes `signoff run signoff/core.toml`: DRC (Magic and
+KLayout), LVS, capacitance extraction and one row on each cell at the three corners.
 
-The gap benches also print the half lengths (19.96 and 21.15 ms at tt, 22.87 and 24.49 ms
-at ss_cold, 16.95 and 17.87 ms at ff_hot on the 1 uA run) and each crossing's shift from the
-wire's own crossing, split into the loop lag, the kick travel and the comparator delay. The
-model agreement and logic rows have no bench yet.
+Outside CI, `make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30 samples at ss_cold,
+and `make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp at the trigger and
+under 0.001 mV at the comparator.
 
 ## Setup
 
-You need the tools of this machine's image: ngspice 45, OpenVAF, Python 3 with pytest, and
-`signoff`, the project's sign-off command. The sky130A PDK must sit under `$PDK_ROOT`.
+You need the tools of this machine's image: ngspice 45, OpenVAF, Magic, Netgen, KLayout,
+Python 3 with pytest, and `signoff`, the project's sign-off command. The sky130A PDK must sit
+under `$PDK_ROOT`, and every deck and script takes it from there.
 
-    make         # compile the nanowire model and run the channel with the 1 uA wire at tt
+    make         # compile the nanowire model, draw the core and run the channel with the 1 uA wire at tt
     make test    # unit tests, then signoff run on every configuration in signoff/
 
-`signoff` judges the benches against the locked limits in `signoff/channel.limits.toml`. Only
-a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`.
+`signoff` judges the benches against the locked limits in `signoff/channel.limits.toml` and
+the drawn core against `signoff/core.toml`. Only a last line of `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 Other targets:
 
 | Target | What it runs |
 |---|---|
+| `make layout` | Magic draws hold_pair, hold_ota and cross_comp into `build/layout/` |
+| `make layout-plot` | `doc/core_layout.png` from the drawn cells |
 | `make blocks` | the block testbenches (`benches/*_tb.sp`) at tt, each in `build/runs/` |
+| `make corner-crossings` | the block testbenches at ff 4.5 V 70 C, at ss with the passives low and at ff with the passives high, recorded in `doc/corner_crossing_runs.txt` |
+| `make ramp-mismatch` | the ramp halves over 30 mismatch samples at ss_cold, recorded in `doc/ramp_mismatch_runs.txt` |
+| `make jitter` | the XFLAG timing jitter estimated from `.noise`, recorded in `doc/jitter_runs.txt` |
 | `make f1` | the hold loop at 3, 10 and 30 nA of follower current and VG settling with a 2 nA wire, recorded in `doc/f1_runs.txt` |
 | `make CORNER=ss_cold` | the 1 uA channel run at another corner |
 
@@ -90,9 +132,11 @@ Other targets:
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit per block, and `channel.spice`, the channel top |
+| `layout/` | `core.tcl`, the Magic script that draws the core, and `plot.py` for its picture |
 | `models/nanowire.va` | Verilog-A bench model of the wire: crossings at +/-300 mV, slope ipk / 0.5 V at each crossing, 5 pF |
 | `benches/` | sign-off decks, their post scripts, and the block testbenches (`*_tb.sp`) |
 | `readout/measure.py` | edge timing on the 102.4 kHz grid and the gap arithmetic |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, design notes and recorded runs |
-| `tests/` | unit tests, their inputs in `tests/cases/` and planted bugs in `tests/bugs/` |
+| `scripts/run_bench.py` | runs block testbenches at a named corner with the kit under `$PDK_ROOT` |
+| `signoff/` | the channel and core configurations, the locked limits and the pending list |
+| `doc/` | design review table, design notes, recorded runs and the core's picture |
+| `tests/` | unit tests, their inputs in `tests/cases/`, planted bugs in `tests/bugs/` and planted design faults in `tests/faults/` |
