@@ -1,8 +1,7 @@
 * One ramp period from a falling half
 
 * capacitor 20 mV above VLO, CH low
-* Hold XFLAG low and start VG on the NMOS side for the operating point. Left free, the
-* kick's enables give the solver no DC solution and it falls back to a transient start.
+* Hold XFLAG low and start VG on the NMOS side for the operating point.
 .ic v(xchan.vcap)=1.62 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0
 * Start the kick done and the fault flops in a defined state; left free, their loops gave the
 * operating point no solution at ss_cold and ngspice fell back to a transient start.

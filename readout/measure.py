@@ -373,9 +373,9 @@ def edge_charge(time, values, moments, baseline, window=30e-6):
     """
     if not moments:
         raise MeasureError("no edge to measure the supply charge at")
+    excess = [value - baseline for value in values]
     worst = 0.0
     for moment in moments:
         start, end = max(time[0], moment - window), min(time[-1], moment + window)
-        excess = [value - baseline for value in values]
         worst = max(worst, average(time, excess, start, end) * (end - start))
     return worst
