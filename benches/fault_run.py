@@ -53,7 +53,7 @@ class Comparison:
     before_turn: object     # right just before the next turn (None if the run ends first)
     changes: int            # flag edges between the logic window and the next turn
     ramp: float = 0.0       # ramp capacitor at the edge, V
-    hold_error_mv: float = 0.0  # SENS_P off VREF at the edge, which the replicas do not see
+    hold_error_mv: float = 0.0  # SENS_P off VREF at the edge, mV
     short_half: bool = False
 
     @property
