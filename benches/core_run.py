@@ -13,6 +13,9 @@ from readout.measure import (MeasureError, crossings, figure, read_table, strip_
                              write_spiceinit)
 
 LEAD = 0.7e-3
+# The 100 nA case arms the kick as long before each crossing as the channel does (1.2 V of
+# ramp at 90 V/s), so that an armed state which leaks away shows in the count of pulses.
+CHANNEL_LEAD = 1.2 / 90.0
 POST = 0.25e-3
 FAST_RATE = 3000.0
 SETTLE = 50e-6
@@ -27,10 +30,11 @@ class Case:
     vcross: float
     test: int
     recovery: bool = False
+    lead: float = LEAD
 
 
 CASES = [
-    Case("w100n", "100 nA wire at 90 V/s", "100n", 90.0, 0.3, 0),
+    Case("w100n", "100 nA wire at 90 V/s", "100n", 90.0, 0.3, 0, lead=CHANNEL_LEAD),
     Case("w10u", "10 uA wire at 90 V/s", "10u", 90.0, 0.3, 0),
     Case("test", "test resistor at 360 V/s", "resistor", 360.0, 0.0, 1),
     Case("recovery", "1 uA wire, VG started on the wrong side", "1u", 90.0, 0.3, 0, recovery=True),
@@ -42,20 +46,20 @@ def schedule(case):
 
     The operating point starts below the wire's forward crossing with SENS_N under VREF, so the
     wire's undecided direction state still asks for the NMOS follower, and a fast pre-roll then
-    sets that state. The ramp reaches each crossing at the case's rate after LEAD. The stretch
+    sets that state. The ramp reaches each crossing at the case's rate after its lead. The stretch
     between the crossings (turn at 3.4 V for a wire) is swept fast while the kick is done, so
     both crossings fit in under 3 ms.
     """
     rate, forward, backward = case.rate, 2.5 + case.vcross, 2.5 - case.vcross
-    start_level = forward - rate * LEAD
+    start_level = forward - rate * case.lead
     first = min(start_level - 0.05, 2.45)
     start = (start_level - first) / FAST_RATE
     points = [(0.0, first), (start, start_level)]
-    t_forward = start + LEAD
+    t_forward = start + case.lead
     t = t_forward + POST
     level = forward + rate * POST
     points.append((t, level))
-    resume = backward + rate * (LEAD + SETTLE)
+    resume = backward + rate * (case.lead + SETTLE)
     top = 3.4 if case.sensor != "resistor" else resume
     t += (top - level) / FAST_RATE
     points.append((t, top))
@@ -63,7 +67,7 @@ def schedule(case):
         t += (top - resume) / FAST_RATE
         points.append((t, resume))
     t_fast_end = t
-    t_backward = t + LEAD + SETTLE
+    t_backward = t + case.lead + SETTLE
     t_stop = t_backward + POST
     points.append((t_stop, backward - rate * POST))
     ch_rise = 20e-6 if case.recovery else start + SETTLE
@@ -141,7 +145,7 @@ xota vdd 0 vref sens_p vg ib_ota isns hold_ota
 xpair vdd 0 vg sens_p hold_pair
 xkick vdd_kick 0 vref vg ch ch_b test_h test_hb ib_kick isns crossing_kick
 xcross vdd 0 vg vref ib_xcmp xflag xflag_b cross_comp
-xfault vdd 0 vref vg ib_fltn ib_fltp ch ch_b fault_n fault_p fault_comp
+xfault vdd 0 vref vg ib_fltn ib_fltp fault_n fault_p fault_comp
 cw_vg vg 0 15f
 cw_sens_p sens_p 0 20f
 cw_isns isns 0 5f
@@ -164,7 +168,7 @@ cpad_n sens_n 0 0.5p
 {sensor_lines(case)}
 
 {start}
-.ic v(xkick.done_b)=0 v(xkick.run)=0 v(xkick.ready)=0 v(xfault.s1_n)=0 v(xfault.m1_p)=0
+.ic v(xkick.done_b)=0 v(xkick.run)=0 v(xkick.ready)=0 v(xkick.ka)=0
 
 .save v(sens_n) v(sens_p) v(vref) v(vg) v(ch) v(xflag) v(xkick.run) v(xkick.wbuf) v(isns) i(vdd_kick)
 .tran 0.1u {t_stop:.6g} 0 2u

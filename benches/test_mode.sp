@@ -9,8 +9,7 @@ Channel gap in test mode, 1 MOhm resistor
 .ic v(xchan.vcap)=1.62 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0
 * Start the kick done and the fault flops in a defined state; left free, their loops gave the
 * operating point no solution at ss_cold and ngspice fell back to a transient start.
-.ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0
-.ic v(xchan.xfault.s1_n)=0 v(xchan.xfault.m1_p)=0
+.ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0
 .nodeset v(xchan.vg)=3.2
 
 .save v(ch) v(xflag) v(xchan.vg) v(vref) v(xchan.xswitch.rt) v(sens_p) v(vddl) i(vdd) i(vddl)

@@ -340,14 +340,19 @@ xisd_ln isd_n nbl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=
 xisd_p1 sd sd_b isd_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xisd_n1 sd sd_b isd_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* Hold the armed state as charge
-* A latch here left the operating point two states, and the channel's operating point
-* failed. The window charges ka, the kick's end empties it, and with neither the off switches
-* leave it low, so done is the only state at the operating point.
+* Hold the armed state
+* The window charges ka and the kick's end empties it. Held as charge alone, ka lost the
+* armed state within 1 ms at ff_hot (220 pA of off-state drain leakage against 0.2 pF), so
+* two weak keepers, switched by done, hold whichever level ka has. The benches start ka low
+* by .ic, since the loop has two states at the operating point.
 xmka1 ka1 w_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ stacked, low leakage into ka
 xmka2 ka w_b ka1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmkac ka sd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xcka ka vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xkak_lp kak_p pbl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ keeper, 50 nA: 200 times the leakage, far below the window's and the end's pull
+xkak_p1 ka done kak_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xkak_ln kak_n nbl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2 $ keeper, 100 nA
+xkak_n1 ka done kak_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xida_lp ida_p pbl vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xida_ln ida_n nbl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xida_p1 done ka ida_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
@@ -608,6 +613,8 @@ cw_isd_n isd_n vss 5f
 cw_sd sd vss 5f
 cw_ka1 ka1 vss 5f
 cw_ka ka vss 5f
+cw_kak_p kak_p vss 5f
+cw_kak_n kak_n vss 5f
 cw_ida_p ida_p vss 5f
 cw_ida_n ida_n vss 5f
 cw_done done vss 5f

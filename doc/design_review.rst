@@ -53,9 +53,9 @@ a case is the same fault as an R or S finding, its row names that finding.
      - The fault threshold had no defined sampling side and ignored the wire's
        displacement current, so the margins to the 2 nA and 20 nA wires fell to 1 to 13 %.
      - serious
-     - Each fault comparator is latched as its half ends, by the CH edge that the window
-       comparator causes; replicas copy the followers' wells and bodies; Ith is 7 nA
-       (``circuits/fault_comp.spice``).
+     - Each fault comparator's verdict is taken as its half ends: the logic samples its level
+       10 to 30 us after the CH edge that the window comparator causes; replicas copy the
+       followers' wells and bodies; Ith is 7 nA (``circuits/fault_comp.spice``).
      - Rows fault_2n_flagged, fault_20n_passes and their mismatch rows; bench ``fault``
        prints each comparator's margin in mV.
    * - F5
@@ -145,7 +145,7 @@ a case is the same fault as an R or S finding, its row names that finding.
      - serious
      - The latch's delayed node drives an inverter held to a few uA by long devices. Every
        slow node in the new kick drives gates through two limiters of at most 400 nA, and
-       the fault comparators' outputs pass Schmitt triggers before the flops.
+       the fault comparators' outputs pass Schmitt triggers before their output buffers.
      - Every gap run prints the peak supply current (idd_peak_ua) and the charge drawn
        within 30 us of each edge (idd_edge_charge_pc), with tests of that measure in
        ``tests/test_measure.py``.
@@ -153,11 +153,12 @@ a case is the same fault as an R or S finding, its row names that finding.
      - Three CH edges within 70 us at one turn, and latched fault flags that changed within
        30 us of their edge.
      - serious
-     - One CH edge per turn (R1). Each verdict is held for a whole period in a flop whose
-       loops are starved to 83 nA on 1 pF, and the replicas are sourced on SENS_P so that
-       the OTA's offset cancels.
+     - One CH edge per turn (R1). Each verdict goes to the logic as a level that it samples
+       at its own CH edge, so no flop has to hold it through the next half, and the replicas
+       are sourced on SENS_P so that the OTA's offset cancels.
      - Rows turn_edges_* and the fault rows with their 30 mismatch samples; the fault
-       bench reads each flag 10 to 30 us after its edge and again before the next turn.
+       bench reads each level over the logic's window 10 to 30 us after its turn and counts
+       a turn with more than one CH edge as a wrong verdict.
    * - R5, C3
      - ff_hot halves of 16.95 and 17.87 ms gave test halves of about 4.2 ms, and one clock
        phase let the test-mode row pass while the reading could miss 15 mV.
@@ -190,3 +191,14 @@ a case is the same fault as an R or S finding, its row names that finding.
        crossings, clear fault flags and no overrange, edge registers loaded from the
        settled synchronisers at reset.
      - The logic is not built yet; its bench cases stand in ``signoff/pending``.
+   * - D1
+     - The kick's armed state, held as charge on 0.2 pF, leaked away before the crossing:
+       220 pA of off-state drain leakage at ff_hot flipped it within 1 ms of each CH edge,
+       and about 18 ms at tt. Every ff_hot gap run read 41 to 57 mV high, and the core bench
+       missed it because it armed the kick only 0.7 ms before each crossing.
+     - serious
+     - Two weak keepers switched by ``done`` make the armed state a latch, started by
+       ``.ic`` in every bench (``circuits/crossing_kick.spice``).
+     - The core bench's 100 nA case arms the kick 13.3 ms before each crossing, as the
+       channel does (rows core_kick_* and core_flags_100n at every corner); the gap rows at
+       ff_hot.
