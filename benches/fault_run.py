@@ -1,10 +1,10 @@
-"""Fault flags of 2 nA and 20 nA wires, latched at the turns and held through the next half."""
+"""Fault flags of 2 nA and 20 nA wires, read as the logic reads them just after each turn."""
 
 import os
 import resource
 import subprocess
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,29 +13,27 @@ sys.path.insert(0, str(ROOT))
 from readout.measure import (MeasureError, column, crossings, figure, read_table, strip_vectors,  # noqa: E402
                              value_at, write_spiceinit)
 
-# Each run starts about 1 ms of ramp before one turn and stops just after the next one.
-# name, wire peak, first turn, whether the wire must be flagged
+# Each run starts about 1 ms of ramp before one turn and stops just after its logic window.
+# The bottom turn gives FAULT_N's verdict, the top turn FAULT_P's.
+# name, wire peak, turn, whether the wire must be flagged
 RUNS = [
     ("bottom_2n", "2n", "bottom", True),
+    ("top_2n", "2n", "top", True),
+    ("bottom_20n", "20n", "bottom", False),
     ("top_20n", "20n", "top", False),
 ]
 
-# Logic sampling window after a CH edge, and the reading just before the next turn
+# Logic sampling window after a CH edge
 LOGIC_FROM = 10e-6
 LOGIC_TO = 30e-6
-BEFORE_TURN = 20e-6
 
-# Run limits. A run stops only after its first turn, CH edges within 1 ms of a turn belong
-# to it, a half shorter than 15 ms was ended by a false CH edge, and no half lasts longer
-# than 30 ms.
-FIRST_TURN_BY = 3e-3
-SHORTEST_HALF = 15e-3
-TURN_SPREAD = 1e-3
-RUN_LIMIT = 33e-3
-AFTER_LAST_TURN = 40e-6
+# Run limits. The turn comes within 3 ms and the run goes on 60 us past it; every CH edge
+# from the turn's first one to the end of the run belongs to the turn.
+TURN_BY = 3e-3
+RUN_LIMIT = 4e-3
+AFTER_TURN = 60e-6
 
-# Limit the step to 5 us. The first flops, at full strength, took their other state in one
-# 5 us step during kicks elsewhere in the channel; the starved loops hold at this step.
+# Limit the step to 5 us, as in the gap benches.
 MAX_STEP = "5u"
 
 SAVED = ["v(vdd)", "v(vddl)", "v(fault_n)", "v(fault_p)", "v(xchan.ch5)", "v(xchan.vg)",
@@ -47,18 +45,16 @@ class Comparison:
     """One fault comparator's verdict at one turn."""
 
     polarity: str           # "n" or "p"
-    edge: float             # latching CH edge, s
+    edge: float             # CH edge of the turn, s
     margin_mv: float        # VG against the replica at the edge, positive when the verdict is right
-    at_logic: bool          # right over the whole logic sampling window
-    before_turn: object     # right just before the next turn (None if the run ends first)
-    changes: int            # flag edges between the logic window and the next turn
+    at_logic: object        # right over the whole logic sampling window (None if it changed there)
+    turn_edges: int         # CH edges at the turn
     ramp: float = 0.0       # ramp capacitor at the edge, V
     hold_error_mv: float = 0.0  # SENS_P off VREF at the edge, mV
-    short_half: bool = False
 
     @property
-    def held(self):
-        return self.at_logic and self.before_turn is not False and not self.short_half
+    def right(self):
+        return self.at_logic is True and self.turn_edges == 1
 
 
 def half_vdd():
@@ -71,13 +67,13 @@ def deck(peak, turn):
     if turn == "bottom":
         start = (".ic v(xchan.vcap)=1.69 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0\n"
                  ".nodeset v(xchan.vg)=3.0\n"
-                 ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0\n")
-        next_edge = f"v(xchan.ch5) < {half_vdd()}"
+                 ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0\n")
+        turn_edge = f"v(xchan.ch5) > {half_vdd()}"
     else:
         start = (".ic v(xchan.vcap)=3.31 v(xchan.xlatch.qn)=0 v(xchan.xflag5_b)=0\n"
                  ".nodeset v(xchan.vg)=2.0\n"
-                 ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0\n")
-        next_edge = f"v(xchan.ch5) > {half_vdd()}"
+                 ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0\n")
+        turn_edge = f"v(xchan.ch5) < {half_vdd()}"
     saved = " ".join(SAVED)
     return f"""Fault flags, {peak} wire from the {turn} turn
 .include {os.environ['SIGNOFF_HEADER']}
@@ -98,10 +94,10 @@ nsens sens_n sens_p wire
 set wr_singlescale
 set wr_vecnames
 
-* Stop at the second turn, then run on past its logic window
-stop when time > {FIRST_TURN_BY} when {next_edge}
+* Stop at the turn, then run on past its logic window
+stop when {turn_edge}
 run
-let stop_at = time[length(time) - 1] + {AFTER_LAST_TURN}
+let stop_at = time[length(time) - 1] + {AFTER_TURN}
 delete all
 stop when time > $&stop_at
 resume
@@ -129,12 +125,12 @@ def reading(time, values, level, start, stop):
     return None
 
 
-def compare(table, polarity, edge, next_edge, flagged):
-    """Judge one comparator latched at edge; next_edge is the following turn, if run to."""
+def compare(table, polarity, edge, turn_edges, flagged):
+    """Judge one comparator's level in the logic window after the CH edge of its turn."""
     time = table["time"]
     values, level = flag_level(table, polarity)
     if edge + LOGIC_TO > time[-1]:
-        raise MeasureError(f"the run ends within {LOGIC_TO * 1e6:.0f} us of the fault_{polarity} edge")
+        raise MeasureError(f"the run ends within {LOGIC_TO * 1e6:.0f} us of the turn")
 
     # A flagged N side has VG below VE_N, a flagged P side has VG above VE_P.
     replica = column(table, "xchan.xfault.ven" if polarity == "n" else "xchan.xfault.vep")
@@ -142,43 +138,29 @@ def compare(table, polarity, edge, next_edge, flagged):
     toward_flag = -gate if polarity == "n" else gate
     margin_mv = 1e3 * (toward_flag if flagged else -toward_flag)
 
-    at_logic = reading(time, values, level, edge + LOGIC_FROM, edge + LOGIC_TO) == flagged
-    before_turn = None
-    changes = 0
-    if next_edge is not None:
-        moment = next_edge - BEFORE_TURN
-        before_turn = (value_at(time, values, moment) > level) == flagged
-        changes = len([1 for when, _ in crossings(time, values, level) if edge + LOGIC_TO < when < moment])
+    seen = reading(time, values, level, edge + LOGIC_FROM, edge + LOGIC_TO)
+    at_logic = None if seen is None else seen == flagged
     ramp = value_at(time, column(table, "xchan.vcap"), edge)
     hold_error_mv = 1e3 * (value_at(time, column(table, "sens_p"), edge)
                            - value_at(time, column(table, "vref"), edge))
-    return Comparison(polarity, edge, margin_mv, at_logic, before_turn, changes, ramp, hold_error_mv)
+    return Comparison(polarity, edge, margin_mv, at_logic, turn_edges, ramp, hold_error_mv)
 
 
 def read_run(table, turn, flagged):
-    """The two comparisons of one run: the first turn's polarity with its hold, then the other."""
+    """The comparison of one run: FAULT_N at the bottom turn, FAULT_P at the top one."""
     time = table["time"]
     edges = crossings(time, column(table, "xchan.ch5"), table["vdd"][-1] / 2)
-    first_sign, first, second = (1, "n", "p") if turn == "bottom" else (-1, "p", "n")
-    ends_first = [moment for moment, sign in edges if sign == first_sign]
-    if not ends_first:
+    sign, polarity = (1, "n") if turn == "bottom" else (-1, "p")
+    ends = [moment for moment, direction in edges if direction == sign and moment <= TURN_BY]
+    if not ends:
         raise MeasureError(f"the CH edge of the {turn} turn never came")
-    edge = ends_first[0]
-    ends_second = [moment for moment, sign in edges if sign == -first_sign and moment > edge + TURN_SPREAD]
-    if not ends_second:
-        raise MeasureError(f"the CH edge of the turn after the {turn} turn never came")
-    next_edge = ends_second[0]
-    first_comparison = compare(table, first, edge, next_edge, flagged)
-    second_comparison = compare(table, second, next_edge, None, flagged)
-
-    # A half cut short by a false CH edge gives no turn to judge
-    if next_edge - edge < SHORTEST_HALF:
-        return (replace(first_comparison, short_half=True), replace(second_comparison, short_half=True))
-    return first_comparison, second_comparison
+    edge = ends[0]
+    turn_edges = len([1 for moment, _ in edges if moment >= edge])
+    return compare(table, polarity, edge, turn_edges, flagged)
 
 
 def describe(value):
-    return {True: "right", False: "wrong", None: "not read"}[value]
+    return {True: "right", False: "wrong", None: "changing"}[value]
 
 
 def run(folder, name, peak, turn):
@@ -216,29 +198,26 @@ def main():
     for name, peak, turn, flagged in RUNS:
         try:
             table = run(folder, name, peak, turn)
-            comparisons = read_run(table, turn, flagged)
+            comparison = read_run(table, turn, flagged)
         except MeasureError as error:
             print(f"fault_run: {name}: {error}", file=sys.stderr)
             return 1
 
-        for comparison in comparisons:
-            key = f"{'b' if comparison.polarity == 'n' else 't'}{peak[:-1]}"
-            print(f"fault_run: {name}: fault_{comparison.polarity} latched at "
-                  f"{comparison.edge * 1e3:.4f} ms (ramp at {comparison.ramp:.3f} V, "
-                  f"SENS_P {comparison.hold_error_mv:+.1f} mV off VREF), "
-                  f"{describe(comparison.at_logic)} 10 to 30 us later, "
-                  f"{describe(comparison.before_turn)} before the next turn "
-                  f"({comparison.changes} changes between)", flush=True)
-            if comparison.short_half:
-                print(f"fault_run: {name}: the half lasted under {SHORTEST_HALF * 1e3:.0f} ms, "
-                      "so a false CH edge ended it; the verdicts around it count as wrong", flush=True)
-            figure(f"margin_{key}_mv", comparison.margin_mv)
-            margins.append(comparison.margin_mv)
-            if comparison.held:
-                if flagged:
-                    flagged_2n += 1
-                else:
-                    passed_20n += 1
+        key = f"{'b' if comparison.polarity == 'n' else 't'}{peak[:-1]}"
+        print(f"fault_run: {name}: fault_{comparison.polarity} at the turn at "
+              f"{comparison.edge * 1e3:.4f} ms (ramp at {comparison.ramp:.3f} V, "
+              f"SENS_P {comparison.hold_error_mv:+.1f} mV off VREF, {comparison.turn_edges} CH edges), "
+              f"{describe(comparison.at_logic)} 10 to 30 us later", flush=True)
+        if comparison.turn_edges != 1:
+            print(f"fault_run: {name}: more than one CH edge at the turn gives the logic no single "
+                  "sampling point, so the verdict counts as wrong", flush=True)
+        figure(f"margin_{key}_mv", comparison.margin_mv)
+        margins.append(comparison.margin_mv)
+        if comparison.right:
+            if flagged:
+                flagged_2n += 1
+            else:
+                passed_20n += 1
 
     figure("flagged_2n", flagged_2n)
     figure("passed_20n", passed_20n)

@@ -3,15 +3,13 @@ Fault comparators with a follower pair held at VREF
 .param vdd=5 vddl=1.8
 
 * One channel front: follower pair, ideal hold loop, wire current iw drawn from sens_p
-.subckt front vdd vref_src lo hi fault_n fault_p vg sens_p params: iw=2.45n
+.subckt front vdd vref_src fault_n fault_p vg sens_p params: iw=2.45n
 vsup vdd vdd_fc 0
 iibn vdd ib_n 1u
 iibp vdd ib_p 1u
 rvref vref_src vref 1k
-rlo lo lo_edge 1k
-rhi hi hi_edge 1k
 vcap vg vg_fc dc 0 ac 1
-xfc vdd_fc 0 sens_p vg_fc ib_n ib_p lo_edge hi_edge fault_n fault_p fault_comp
+xfc vdd_fc 0 sens_p vg_fc ib_n ib_p fault_n fault_p fault_comp
 cln fault_n 0 20f
 clp fault_p 0 20f
 
@@ -29,23 +27,19 @@ evg vg vref_src vref_src sens_p 1e4
 vvdd vdd 0 {vdd}
 vref vref_src 0 2.5
 
-* Clock edges through 1 kOhm, 50 ns edges, two for each flop
-vlo lo 0 pulse(0 {vdd} 5u 50n 50n 5u 20u)
-vhi hi 0 pulse(0 {vdd} 15u 50n 50n 5u 20u)
-
 * Wire at 2.45 nA and 20 nA, sourced by the NMOS (n) or sunk by the PMOS (p)
-xn2 vdd vref_src lo hi fn_n2 fp_n2 vg_n2 sp_n2 front iw=2.45n
-xn20 vdd vref_src lo hi fn_n20 fp_n20 vg_n20 sp_n20 front iw=20n
-xp2 vdd vref_src lo hi fn_p2 fp_p2 vg_p2 sp_p2 front iw=-2.45n
-xp20 vdd vref_src lo hi fn_p20 fp_p20 vg_p20 sp_p20 front iw=-20n
+xn2 vdd vref_src fn_n2 fp_n2 vg_n2 sp_n2 front iw=2.45n
+xn20 vdd vref_src fn_n20 fp_n20 vg_n20 sp_n20 front iw=20n
+xp2 vdd vref_src fn_p2 fp_p2 vg_p2 sp_p2 front iw=-2.45n
+xp20 vdd vref_src fn_p20 fp_p20 vg_p20 sp_p20 front iw=-20n
 
 * Comparator trip points, VG ramped up and down through each replica level
 * Average the two trip points of each comparator, so that its delay cancels. A dc sweep
-* stalls in gmin stepping wherever the Schmitt triggers and flops switch.
+* stalls in gmin stepping wherever the Schmitt triggers switch.
 vgsweep vgs 0 pwl(0 2.5 50u 2.5 60u 2.86 560u 3.06 1060u 2.86 1070u 1.64 1570u 1.84 2070u 1.64)
 iibn_off vdd ib_n_off 1u
 iibp_off vdd ib_p_off 1u
-xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
+xoff vdd 0 vref_src vgs ib_n_off ib_p_off fo_n fo_p fault_comp
 
 .save v(fn_n2) v(fn_n20) v(fn_p2) v(fn_p20) v(fp_n2) v(fp_n20) v(fp_p2) v(fp_p20)
 .save v(vg_n2) v(vg_n20) v(vg_p2) v(vg_p20) v(sp_n2) v(sp_p2)
@@ -54,7 +48,7 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
 .save v(vgs) v(xoff.o2n) v(xoff.o2p) v(xoff.ven) v(xoff.vep)
 .save i(v.xn2.vcap) i(v.xp2.vcap)
 .save @m.xn2.xfc.xmrn.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xp2.xfc.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
-* Use gear and 10 ns steps: wider trapezoidal steps across a clock edge can flip the flops
+* Gear, as in the channel benches
 .option method=gear
 .tran 10n 46u 0 10n
 
@@ -69,7 +63,7 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
   echo "ith_n_na = $&ith_n_na"
   echo "ith_p_na = $&ith_p_na"
 
-  * Margins at the latching edges, positive when the verdict is right
+  * Margins where the logic would sample, positive when the verdict is right
   meas tran vgn2 FIND v(vg_n2) AT=25u
   meas tran ven2 FIND v(xn2.xfc.ven) AT=25u
   meas tran vgn20 FIND v(vg_n20) AT=25u
@@ -87,7 +81,7 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
   echo "margin_p_2na_mv = $&margin_p_2na_mv"
   echo "margin_p_20na_mv = $&margin_p_20na_mv"
 
-  * Latched verdicts after the first edge and after the second, 1 = fault
+  * Verdict levels at two moments each, 1 = fault
   meas tran qn2a FIND v(fn_n2) AT=14u
   meas tran qn20a FIND v(fn_n20) AT=14u
   meas tran qp2a FIND v(fp_p2) AT=24u
@@ -117,7 +111,7 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off 0 0 fo_n fo_p fault_comp
   echo "fault_p_2na = $&fault_p_2na"
   echo "fault_p_20na = $&fault_p_20na"
 
-  * Supply current with both flops settled, ib pins included
+  * Supply current with both verdicts settled, ib pins included
   meas tran isup_n2 AVG i(v.xn2.vsup) FROM=41u TO=44.5u
   meas tran isup_p20 AVG i(v.xp20.vsup) FROM=41u TO=44.5u
   let i_supply_ua = isup_n2*1e6 + 2

@@ -25,7 +25,7 @@ xota vdd 0 vref sp vg ib_ota isns hold_ota
 visns isns_src 0 2.5
 risns isns_src isns 10k
 xcmp vdd 0 vg vref ib_xcmp xflag xflag_b cross_comp
-xfault vdd 0 vref vg ib_fltn ib_fltp 0 0 fault_n fault_p fault_comp
+xfault vdd 0 vref vg ib_fltn ib_fltp fault_n fault_p fault_comp
 
 * wire linearised at its crossing, with its capacitance and the pad
 cpad sp 0 0.5p

@@ -11,10 +11,8 @@ xkick vdd vss vref vg ch5 ch5_b test_h test_hb ib_kick isns crossing_kick
 xpair vdd vss vg sens_p hold_pair
 xcross vdd vss vg vref ib_xcmp xflag5 xflag5_b cross_comp
 
-* fault flags, latched as each half ends
-* Clock the flags from the latch, not from the window comparators: the latch flips on a partial
-* window pulse, so set and reset can end as runt pulses below half the supply.
-xfault vdd vss sens_p vg ib_fltn ib_fltp ch5 ch5_b fault_n5 fault_p5 fault_comp
+* fault verdicts as levels, which the logic samples at its own CH edge as each half ends
+xfault vdd vss sens_p vg ib_fltn ib_fltp fault_n5 fault_p5 fault_comp
 
 * ramp
 xramp vdd vss ib_ramp ch5 ch5_b test_h test_hb vcap ramp_source

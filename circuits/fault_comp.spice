@@ -1,6 +1,6 @@
 * Fault comparators, both polarities
 
-.subckt fault_comp vdd vss sens_p vg ib_n ib_p lo_edge hi_edge fault_n fault_p
+.subckt fault_comp vdd vss sens_p vg ib_n ib_p fault_n fault_p
 
 * Take the NMOS side bias in twelve units
 xmndn1 ib_n ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ unit, 83 nA each
@@ -117,9 +117,11 @@ xmnkp4 o2p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.
 xmnkp5 o2p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xmnkp6 o2p ib_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
-* Flops, one per polarity
-* Each master is open for the whole half before its clock edge, so a flop holds a valid
-* verdict from its first edge on even where the operating point left a loop metastable.
+* Hand each verdict over as a level
+* The logic samples each level at its own synchronised CH edge, 10 to 30 us after the turn:
+* FAULT_N at the bottom turn, FAULT_P at the top one. Flops clocked by CH here had to hold a
+* verdict through a whole half beside the kick and the turns, and needed starved loops, 1 pF
+* per storage node and forced initial states; the level needs none of them.
 
 * Regenerate the N verdict, high for a fault
 xmsdnp1 dsp_n o2n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
@@ -128,59 +130,8 @@ xmsdnpf vss db_n dsp_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 
 xmsdnn1 dsn_n o2n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmsdnn2 db_n o2n dsn_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmsdnnf vdd db_n dsn_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmidnn d_n db_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmidnp d_n db_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-
-* Buffer the lo_edge clock
-xmscnn ckb_n lo_edge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmscnp ckb_n lo_edge vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmicnn ck_n ckb_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmicnp ck_n ckb_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-
-* Master, open while lo_edge is low
-xmtmnn d_n ckb_n m1_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmtmnp d_n ck_n m1_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmimn1ps mimn1_a pbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ 83 nA, from the follower bias diodes
-xmimn1p m2_n m1_n mimn1_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmimn1n m2_n m1_n mimn1_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmimn1ns mimn1_b ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmimn2ps mimn2_a pbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmimn2p m3_n m2_n mimn2_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmimn2n m3_n m2_n mimn2_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmimn2ns mimn2_b ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmtkn1n m3_n ck_n m1_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmtkn1p m3_n ckb_n m1_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-
-* Buffer the master for the slave, so that charge shared at the edge stays out of the master's loop
-xmibnn mo_n m1_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmibnp mo_n m1_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-
-* Slave, loaded as lo_edge rises and held through the next half
-xmtsnn mo_n ck_n s1_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmtsnp mo_n ckb_n s1_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmisn1ps misn1_a pbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmisn1p s2_n s1_n misn1_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmisn1n s2_n s1_n misn1_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmisn1ns misn1_b ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmisn2ps misn2_a pbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmisn2p s3_n s2_n misn2_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmisn2n s3_n s2_n misn2_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmisn2ns misn2_b ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmtkn2n s3_n ckb_n s1_n vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmtkn2p s3_n ck_n s1_n vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmionn fault_n s1_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmionp fault_n s1_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-
-* Load the storage nodes with 1 pF each
-* The loop inverters are starved to 83 nA and each storage node carries 1 pF, so no loop can
-* move by more than 0.5 V within one simulator step of up to 5 us. With full-strength loops,
-* ngspice accepted single time points with a loop in its other state during kicks and turns
-* elsewhere in the channel, and some loops stayed there. Writes go through full-strength
-* gates, and the loops only hold.
-xcmn1 m1_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcmn2 m2_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcsn1 s1_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcsn2 s2_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xmidnn fault_n db_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmidnp fault_n db_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * Regenerate the P verdict, high for a fault
 xmsdpp1 dsp_p o2p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
@@ -189,54 +140,9 @@ xmsdppf vss db_p dsp_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 
 xmsdpn1 dsn_p o2p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmsdpn2 db_p o2p dsn_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmsdpnf vdd db_p dsn_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmidpn d_p db_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmidpp d_p db_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xmidpn fault_p db_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xmidpp fault_p db_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* Buffer the hi_edge clock
-xmscpn ckb_p hi_edge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmscpp ckb_p hi_edge vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xmicpn ck_p ckb_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmicpp ck_p ckb_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-
-* Master, open while hi_edge is low
-xmtmpn d_p ckb_p m1_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmtmpp d_p ck_p m1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmimp1ps mimp1_a pbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmimp1p m2_p m1_p mimp1_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmimp1n m2_p m1_p mimp1_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmimp1ns mimp1_b ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmimp2ps mimp2_a pbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmimp2p m3_p m2_p mimp2_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmimp2n m3_p m2_p mimp2_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmimp2ns mimp2_b ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmtkp1n m3_p ck_p m1_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmtkp1p m3_p ckb_p m1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-
-* Buffer the master for the slave, so that charge shared at the edge stays out of the master's loop
-xmibpn mo_p m1_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmibpp mo_p m1_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-
-* Slave, loaded as hi_edge rises and held through the next half
-xmtspn mo_p ck_p s1_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmtspp mo_p ckb_p s1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmisp1ps misp1_a pbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmisp1p s2_p s1_p misp1_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmisp1n s2_p s1_p misp1_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmisp1ns misp1_b ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmisp2ps misp2_a pbp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmisp2p s3_p s2_p misp2_a vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmisp2n s3_p s2_p misp2_b vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmisp2ns misp2_b ib_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xmtkp2n s3_p ckb_p s1_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmtkp2p s3_p ck_p s1_p vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmiopn fault_p s1_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmiopp fault_p s1_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-
-* Load the storage nodes
-xcmp1 m1_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcmp2 m2_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcsp1 s1_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcsp2 s2_p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Wire loads
 cw_ib_n ib_n vss 10f
 cw_ib_p ib_p vss 10f
@@ -279,43 +185,7 @@ cw_o2p o2p vss 5f
 cw_dsp_n dsp_n vss 5f
 cw_db_n db_n vss 5f
 cw_dsn_n dsn_n vss 5f
-cw_d_n d_n vss 5f
-cw_ckb_n ckb_n vss 5f
-cw_ck_n ck_n vss 5f
-cw_m1_n m1_n vss 5f
-cw_m2_n m2_n vss 5f
-cw_m3_n m3_n vss 5f
-cw_s1_n s1_n vss 5f
-cw_s2_n s2_n vss 5f
-cw_s3_n s3_n vss 5f
 cw_dsp_p dsp_p vss 5f
 cw_db_p db_p vss 5f
 cw_dsn_p dsn_p vss 5f
-cw_d_p d_p vss 5f
-cw_ckb_p ckb_p vss 5f
-cw_ck_p ck_p vss 5f
-cw_m1_p m1_p vss 5f
-cw_m2_p m2_p vss 5f
-cw_m3_p m3_p vss 5f
-cw_s1_p s1_p vss 5f
-cw_s2_p s2_p vss 5f
-cw_s3_p s3_p vss 5f
-cw_mo_n mo_n vss 5f
-cw_mo_p mo_p vss 5f
-cw_mimn1_a mimn1_a vss 5f
-cw_mimn1_b mimn1_b vss 5f
-cw_mimn2_a mimn2_a vss 5f
-cw_mimn2_b mimn2_b vss 5f
-cw_misn1_a misn1_a vss 5f
-cw_misn1_b misn1_b vss 5f
-cw_misn2_a misn2_a vss 5f
-cw_misn2_b misn2_b vss 5f
-cw_mimp1_a mimp1_a vss 5f
-cw_mimp1_b mimp1_b vss 5f
-cw_mimp2_a mimp2_a vss 5f
-cw_mimp2_b mimp2_b vss 5f
-cw_misp1_a misp1_a vss 5f
-cw_misp1_b misp1_b vss 5f
-cw_misp2_a misp2_a vss 5f
-cw_misp2_b misp2_b vss 5f
 .ends fault_comp

@@ -15,16 +15,16 @@ spec.loader.exec_module(fault_run)
 STEP = 1e-6
 
 
-def table(turn="bottom", first_at=1.0e-3, second_at=17.0e-3, end=17.1e-3, vg=2.90, ven=2.94, vep=1.74,
+def table(turn="bottom", turn_at=1.0e-3, end=1.06e-3, vg=2.90, ven=2.94, vep=1.74,
           flag_n=None, flag_p=None, chatter=False):
-    """A run from one turn to the next; flag_n and flag_p map time to 0 or 1."""
+    """A run through one turn; flag_n and flag_p map time to 0 or 1."""
     count = int(round(end / STEP)) + 1
     time = [index * STEP for index in range(count)]
     start_high = turn == "top"
-    clock = [5.0 if start_high != (first_at <= t < second_at) else 0.0 for t in time]
+    clock = [5.0 if start_high != (turn_at <= t) else 0.0 for t in time]
     if chatter:
-        # CH turns back for 30 us just after the first turn
-        clock = [5.0 - level if first_at + 30e-6 <= t < first_at + 60e-6 else level
+        # CH turns back for 20 us just after the turn
+        clock = [5.0 - level if turn_at + 5e-6 <= t < turn_at + 25e-6 else level
                  for t, level in zip(time, clock)]
     flag_n = flag_n or (lambda t: 1)
     flag_p = flag_p or (lambda t: 1)
@@ -34,74 +34,78 @@ def table(turn="bottom", first_at=1.0e-3, second_at=17.0e-3, end=17.1e-3, vg=2.9
             "fault_n": [1.8 * flag_n(t) for t in time], "fault_p": [1.8 * flag_p(t) for t in time]}
 
 
-def test_known_answer_flagged_from_the_bottom():
-    print("fault_verdict: 2 nA wire, both flags set and held")
-    first, second = fault_run.read_run(table(), "bottom", True)
-    assert (first.polarity, second.polarity) == ("n", "p")
-    assert first.edge == pytest.approx(1.0e-3, abs=STEP)
-    assert second.edge == pytest.approx(17.0e-3, abs=STEP)
-    assert first.margin_mv == pytest.approx(40.0, abs=1e-6)     # VG 40 mV below VE_N
-    assert second.margin_mv == pytest.approx(1160.0, abs=1e-6)  # VG far above VE_P
-    assert first.at_logic and first.before_turn and first.changes == 0 and first.held
-    assert second.at_logic and second.before_turn is None and second.held
+def test_known_answer_flagged_at_the_bottom():
+    print("fault_verdict: 2 nA wire, FAULT_N high at the bottom turn")
+    comparison = fault_run.read_run(table(), "bottom", True)
+    assert comparison.polarity == "n"
+    assert comparison.edge == pytest.approx(1.0e-3, abs=STEP)
+    assert comparison.margin_mv == pytest.approx(40.0, abs=1e-6)     # VG 40 mV below VE_N
+    assert comparison.at_logic is True and comparison.turn_edges == 1 and comparison.right
 
 
-def test_known_answer_passed_from_the_top():
-    print("fault_verdict: 20 nA wire, both flags clear")
-    data = table(turn="top", vg=1.70, flag_n=lambda t: 0, flag_p=lambda t: 0)
-    first, second = fault_run.read_run(data, "top", False)
-    assert (first.polarity, second.polarity) == ("p", "n")
-    assert first.margin_mv == pytest.approx(40.0, abs=1e-6)     # VG 40 mV below VE_P
-    assert first.held and second.held
+def test_known_answer_passed_at_the_top():
+    print("fault_verdict: 20 nA wire, FAULT_P low at the top turn")
+    data = table(turn="top", vg=1.70, flag_p=lambda t: 0)
+    comparison = fault_run.read_run(data, "top", False)
+    assert comparison.polarity == "p"
+    assert comparison.margin_mv == pytest.approx(40.0, abs=1e-6)     # VG 40 mV below VE_P
+    assert comparison.right
+
+
+def test_top_turn_reads_fault_p_not_fault_n():
+    print("fault_verdict: FAULT_N high, FAULT_P low at the top turn of a 2 nA wire")
+    data = table(turn="top", vg=1.78, flag_n=lambda t: 1, flag_p=lambda t: 0)
+    comparison = fault_run.read_run(data, "top", True)
+    assert comparison.polarity == "p"
+    assert comparison.at_logic is False and not comparison.right
 
 
 def test_wrong_side_gives_a_negative_margin():
     print("fault_verdict: VG on the passing side of VE_N for a wire that must be flagged")
-    first, _ = fault_run.read_run(table(vg=2.98), "bottom", True)
-    assert first.margin_mv == pytest.approx(-40.0, abs=1e-6)
-
-
-def test_flag_lost_before_the_next_turn_is_caught():
-    print("fault_verdict: fault_n drops 12 ms into the half")
-    data = table(flag_n=lambda t: 0 if 13.0e-3 <= t else 1)
-    first, _ = fault_run.read_run(data, "bottom", True)
-    assert first.at_logic
-    assert first.before_turn is False
-    assert first.changes == 1
-    assert not first.held
+    comparison = fault_run.read_run(table(vg=2.98), "bottom", True)
+    assert comparison.margin_mv == pytest.approx(-40.0, abs=1e-6)
 
 
 def test_flag_late_in_the_logic_window_is_caught():
-    print("fault_verdict: fault_n written 20 us after its edge")
+    print("fault_verdict: FAULT_N rises 20 us after the turn")
     data = table(flag_n=lambda t: 0 if t < 1.02e-3 else 1)
-    first, _ = fault_run.read_run(data, "bottom", True)
-    assert not first.at_logic
-    assert not first.held
+    comparison = fault_run.read_run(data, "bottom", True)
+    assert comparison.at_logic is None
+    assert not comparison.right
 
 
-def test_second_turn_verdict_is_read_in_its_window():
-    print("fault_verdict: fault_p wrong after the second turn")
-    data = table(flag_p=lambda t: 0 if t >= 17.0e-3 else 1)
-    _, second = fault_run.read_run(data, "bottom", True)
-    assert not second.held
+def test_wrong_level_over_the_window_is_caught():
+    print("fault_verdict: FAULT_N low through the logic window of a 2 nA wire")
+    data = table(flag_n=lambda t: 0)
+    comparison = fault_run.read_run(data, "bottom", True)
+    assert comparison.at_logic is False
+    assert not comparison.right
 
 
-def test_missing_first_edge_fails():
-    print("fault_verdict: no CH edge")
+def test_chatter_at_the_turn_counts_as_wrong():
+    print("fault_verdict: three CH edges at the bottom turn")
+    comparison = fault_run.read_run(table(chatter=True), "bottom", True)
+    assert comparison.edge == pytest.approx(1.0e-3, abs=STEP)
+    assert comparison.turn_edges == 3
+    assert comparison.at_logic is True and not comparison.right
+
+
+def test_missing_edge_fails():
+    print("fault_verdict: no CH edge within the run")
     with pytest.raises(MeasureError, match="never came"):
-        fault_run.read_run(table(first_at=18e-3, second_at=19e-3), "bottom", True)
+        fault_run.read_run(table(turn_at=2e-3, end=1.9e-3), "bottom", True)
 
 
-def test_missing_second_edge_fails():
-    print("fault_verdict: run ends before the next turn")
-    with pytest.raises(MeasureError, match="turn after"):
-        fault_run.read_run(table(second_at=18e-3), "bottom", True)
+def test_edge_of_the_other_turn_is_not_taken():
+    print("fault_verdict: CH falls where a bottom turn is expected")
+    with pytest.raises(MeasureError, match="never came"):
+        fault_run.read_run(table(turn="top"), "bottom", True)
 
 
 def test_run_ending_inside_the_logic_window_fails():
-    print("fault_verdict: run stops 20 us after the second turn")
+    print("fault_verdict: run stops 20 us after the turn")
     with pytest.raises(MeasureError, match="run ends within"):
-        fault_run.read_run(table(end=17.02e-3), "bottom", True)
+        fault_run.read_run(table(end=1.02e-3), "bottom", True)
 
 
 def test_missing_column_fails():
@@ -127,21 +131,5 @@ def test_table_written_by_wrdata_reads_back(tmp_path):
     rows = zip(*[data[name] for name in data])
     path = tmp_path / "fault.dat"
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows))
-    first, second = fault_run.read_run(strip_vectors(read_table(path)), "bottom", True)
-    assert first.held and second.held
-
-
-
-def test_half_cut_short_by_a_false_edge_counts_as_wrong():
-    print("fault_verdict: CH falls 4 ms after the bottom turn")
-    first, second = fault_run.read_run(table(second_at=5.0e-3, end=5.1e-3), "bottom", True)
-    assert first.short_half and second.short_half
-    assert not first.held and not second.held
-
-
-def test_chatter_at_the_first_turn_is_not_the_next_turn():
-    print("fault_verdict: three CH edges at the bottom turn")
-    first, second = fault_run.read_run(table(chatter=True), "bottom", True)
-    assert first.edge == pytest.approx(1.0e-3, abs=STEP)
-    assert second.edge == pytest.approx(17.0e-3, abs=STEP)
-    assert first.held and second.held
+    comparison = fault_run.read_run(strip_vectors(read_table(path)), "bottom", True)
+    assert comparison.right
