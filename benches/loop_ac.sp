@@ -34,7 +34,7 @@ xcmp1 vdd 0 vg1 vref ib_xcmp1 xflag1 xflag_b1 cross_comp
 cpad1 sp1 0 0.5p
 ibfn1 vdd ib_fltn1 1u
 ibfp1 vdd ib_fltp1 1u
-xfault1 vdd 0 vref vg1 ib_fltn1 ib_fltp1 0 0 fault_n1 fault_p1 fault_comp
+xfault1 vdd 0 vref vg1 ib_fltn1 ib_fltp1 fault_n1 fault_p1 fault_comp
 iwire1 sp1 0 {isens}
 gwire1 sp1 sens_n sp1 sens_n {gwire}
 cwire1 sp1 sens_n 5p
@@ -52,7 +52,7 @@ xcmp2 vdd 0 vg2 vref ib_xcmp2 xflag2 xflag_b2 cross_comp
 cpad2 sp2 0 0.5p
 ibfn2 vdd ib_fltn2 1u
 ibfp2 vdd ib_fltp2 1u
-xfault2 vdd 0 vref vg2 ib_fltn2 ib_fltp2 0 0 fault_n2 fault_p2 fault_comp
+xfault2 vdd 0 vref vg2 ib_fltn2 ib_fltp2 fault_n2 fault_p2 fault_comp
 iwire2 0 sp2 {isens}
 gwire2 sp2 sens_n sp2 sens_n {gwire}
 cwire2 sp2 sens_n 5p
@@ -61,12 +61,44 @@ vinj2 inj2 0 dc 0 ac 1
 
 * start both loops near their followers' operating points
 .nodeset v(vg1)=3.2 v(sp1)=2.5 v(vg2)=1.8 v(sp2)=2.5
+* and both kicks done, whose state loops have two solutions
+.nodeset v(xkick1.ka)=0 v(xkick1.done_b)=0 v(xkick1.run)=0 v(xkick1.ready)=0
+.nodeset v(xkick2.ka)=0 v(xkick2.done_b)=0 v(xkick2.run)=0 v(xkick2.ready)=0
 
-.save v(sp1) v(spin1) v(sp2) v(spin2) v(vg1) v(vg2)
+.save v(sp1) v(spin1) v(sp2) v(spin2) v(vg1) v(vg2) v(vref)
 
 .control
-op
-echo "op: vg_src = $&v(vg1) sp_src = $&v(sp1) vg_snk = $&v(vg2) sp_snk = $&v(sp2)"
+* The operating point at ngspice's default settings first. At ff_hot it converged in no gmin
+* or source step with some wire currents, and the transient start that ngspice then falls
+* back to left VG at 0.4 V. Other solver settings (a looser node tolerance, a 1 TOhm shunt on
+* every node) are tried only while the operating point misses VREF by more than 5 mV, and
+* the run says which one held.
+set op_ok = 0
+foreach setting 0 1 2 3
+  if $op_ok = 0
+    if $setting = 1
+      option vntol=1e-5
+    end
+    if $setting = 2
+      option vntol=1e-6 rshunt=1e12
+    end
+    if $setting = 3
+      option vntol=1e-5 rshunt=1e12
+    end
+    op
+    if abs(v(sp1) - v(vref)) < 5e-3
+      if abs(v(sp2) - v(vref)) < 5e-3
+        set op_ok = 1
+        echo "op: solver setting $setting"
+      end
+    end
+    echo "op: vg_src = $&v(vg1) sp_src = $&v(sp1) vg_snk = $&v(vg2) sp_snk = $&v(sp2)"
+  end
+end
+if $op_ok = 0
+  echo "error: no operating point with SENS_P at VREF"
+  quit 1
+end
 ac dec 40 1 1e9
 
 * loop gain T = -v(sp)/v(spin), phase margin at |T| = 1
