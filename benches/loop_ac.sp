@@ -61,40 +61,25 @@ vinj2 inj2 0 dc 0 ac 1
 
 * start both loops near their followers' operating points
 .nodeset v(vg1)=3.2 v(sp1)=2.5 v(vg2)=1.8 v(sp2)=2.5
-* and both kicks done, whose state loops have two solutions
-.nodeset v(xkick1.ka)=0 v(xkick1.done_b)=0 v(xkick1.run)=0 v(xkick1.ready)=0
-.nodeset v(xkick2.ka)=0 v(xkick2.done_b)=0 v(xkick2.run)=0 v(xkick2.ready)=0
 
 .save v(sp1) v(spin1) v(sp2) v(spin2) v(vg1) v(vg2) v(vref)
 
 .control
-* The operating point at ngspice's default settings first. At ff_hot it converged in no gmin
-* or source step with some wire currents, and the transient start that ngspice then falls
-* back to left VG at 0.4 V. Other solver settings (a looser node tolerance, a 1 TOhm shunt on
-* every node) are tried only while the operating point misses VREF by more than 5 mV, and
-* the run says which one held.
+* The operating point from 1 ms of transient with the supplies on, in 2 us steps, and no
+* Newton, gmin or source stepping. Those gave no solution at ff_hot with some wire
+* currents, and at every corner once the kick's armed state got its keepers: the kick's and
+* comparators' many latches left them nothing to converge to, and ngspice's own fallback, a
+* 10 us transient, stopped with VG at 0.4 V before the loop had settled. The run fails when
+* SENS_P ends more than 5 mV off VREF.
+optran 0 0 0 2u 1m 0
 set op_ok = 0
-foreach setting 0 1 2 3
-  if $op_ok = 0
-    if $setting = 1
-      option vntol=1e-5
-    end
-    if $setting = 2
-      option vntol=1e-6 rshunt=1e12
-    end
-    if $setting = 3
-      option vntol=1e-5 rshunt=1e12
-    end
-    op
-    if abs(v(sp1) - v(vref)) < 5e-3
-      if abs(v(sp2) - v(vref)) < 5e-3
-        set op_ok = 1
-        echo "op: solver setting $setting"
-      end
-    end
-    echo "op: vg_src = $&v(vg1) sp_src = $&v(sp1) vg_snk = $&v(vg2) sp_snk = $&v(sp2)"
+op
+if abs(v(sp1) - v(vref)) < 5e-3
+  if abs(v(sp2) - v(vref)) < 5e-3
+    set op_ok = 1
   end
 end
+echo "op: vg_src = $&v(vg1) sp_src = $&v(sp1) vg_snk = $&v(vg2) sp_snk = $&v(sp2)"
 if $op_ok = 0
   echo "error: no operating point with SENS_P at VREF"
   quit 1

@@ -315,12 +315,16 @@ Loop operating point at ff_hot
 ------------------------------
 
 ``loop_ac`` gave no unity-gain crossing at ff_hot for the 100 nA and 1 uA wires: the
-operating point met ngspice's default 1 uV node tolerance in no gmin or source step, and
-the transient start that ngspice then falls back to settled with VG at 0.4 V and SENS_P
-at 1.2 to 1.3 V. Whether a run converged also changed with the compatibility mode and the
-saved vectors. The bench now tries its operating point at the default settings first and
-then with a 10 uV node tolerance and a 1 TOhm shunt on every node, keeps the first one that
-holds SENS_P within 5 mV of VREF, and says which setting held.
+operating point converged in no Newton, gmin or source step, and the transient start that
+ngspice then falls back to, 10 us long, stopped with VG at 0.4 V and SENS_P at 1.2 to 1.3 V
+before the loop had settled. Whether a run converged also changed with the compatibility
+mode and the saved vectors. A retry over looser node tolerances and a 1 TOhm node shunt
+fixed some points and lost others, and once the kick's armed state got its keepers (Hold
+lost before each crossing at ff_hot) the clean-clone run found no operating point at 8 of 9
+points. The bench now takes its operating point from 1 ms of transient in 2 us steps
+(ngspice's ``optran 0 0 0 2u 1m 0``), which settles at every corner tried, and fails when
+SENS_P ends more than 5 mV off VREF (the deck of the failing clean-clone point at tt and
+1 uA, rerun by hand: SENS_P 0.2 mV off VREF, phase margin 87.5 degrees).
 
 Fault verdicts as levels
 ------------------------
