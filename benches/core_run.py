@@ -256,7 +256,10 @@ def crossing(table, case, direction, start, end, t_ideal):
     flags = edges(time, table["xflag"], half_vdd, max(start, ideal - 0.4e-3), end)
     result = {"pulses": len(runs), "flag_edges": len(flags)}
     if not flags:
-        raise MeasureError("no XFLAG edge")
+        # A crossing that XFLAG misses is a measured failure: its counts still go to the rows.
+        print(f"core_run: {case.name}: no XFLAG edge at the {'forward' if direction > 0 else 'backward'} "
+              "crossing", flush=True)
+        return result
     t_flag = flags[0]
     result["excursion_mv"] = 1e3 * max(abs(p - rest) for moment, p in zip(time, sens_p)
                                        if ideal - 0.3e-3 <= moment < t_flag + 0.1e-3)

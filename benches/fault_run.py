@@ -61,17 +61,20 @@ def half_vdd():
     return float(os.environ.get("SIGNOFF_VDD", "5")) / 2
 
 
-def deck(peak, turn):
+def deck(peak, turn, hold_vg=False):
     # Start 90 mV of ramp (about 1 ms) before the turn, with the latch and XFLAG set for the
-    # half that ends there, and VG on the conducting follower.
+    # half that ends there, and VG on the conducting follower: a node set, or with hold_vg an
+    # initial condition, which holds VG for the operating point and lets the loop settle from
+    # there in the first 0.5 ms.
+    vg_start = ".ic" if hold_vg else ".nodeset"
     if turn == "bottom":
         start = (".ic v(xchan.vcap)=1.69 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0\n"
-                 ".nodeset v(xchan.vg)=3.0\n"
+                 f"{vg_start} v(xchan.vg)=3.0\n"
                  ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0\n")
         turn_edge = f"v(xchan.ch5) > {half_vdd()}"
     else:
         start = (".ic v(xchan.vcap)=3.31 v(xchan.xlatch.qn)=0 v(xchan.xflag5_b)=0\n"
-                 ".nodeset v(xchan.vg)=2.0\n"
+                 f"{vg_start} v(xchan.vg)=2.0\n"
                  ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0\n")
         turn_edge = f"v(xchan.ch5) < {half_vdd()}"
     saved = " ".join(SAVED)
@@ -163,21 +166,39 @@ def describe(value):
     return {True: "right", False: "wrong", None: "changing"}[value]
 
 
-def run(folder, name, peak, turn):
-    case = folder / name
-    case.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(case, ROOT / "build" / "nanowire.osdi")
-    (case / "run.sp").write_text(deck(peak, turn))
-    print(f"fault_run: {name}: {peak} wire from the {turn} turn", flush=True)
+def operating_point_failed(log):
+    return any("transient op" in line.lower() for line in log.splitlines())
+
+
+def simulate(case, text):
+    (case / "run.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=case, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (case / "run.log").write_text(log)
     seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return result.returncode, log, seconds
+
+
+def run(folder, name, peak, turn):
+    case = folder / name
+    case.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(case, ROOT / "build" / "nanowire.osdi")
+    print(f"fault_run: {name}: {peak} wire from the {turn} turn", flush=True)
+    returncode, log, seconds = simulate(case, deck(peak, turn))
     print(f"fault_run: {name}: ngspice took {seconds:.0f} CPU-s", flush=True)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {case / 'run.log'}")
+    # In one of 30 mismatch samples at tt (top turn, 2 nA wire) gmin and source stepping both
+    # failed from the node set, and ngspice's transient start ignores the initial conditions
+    # that the run needs. Holding VG for the operating point breaks the loop there, and the
+    # loop settles within 0.5 ms, long before the turn.
+    if returncode == 0 and operating_point_failed(log):
+        print(f"fault_run: {name}: no operating point from the node set on VG; "
+              "repeating with VG held for the operating point", flush=True)
+        returncode, log, seconds = simulate(case, deck(peak, turn, hold_vg=True))
+        print(f"fault_run: {name}: ngspice took {seconds:.0f} CPU-s", flush=True)
+    if returncode != 0:
+        raise MeasureError(f"ngspice exited with {returncode}, see {case / 'run.log'}")
     # A failed operating point falls back to a transient start that ignores the initial conditions.
     for line in log.splitlines():
         lowered = line.lower()

@@ -34,9 +34,10 @@ xp2 vdd vref_src fn_p2 fp_p2 vg_p2 sp_p2 front iw=-2.45n
 xp20 vdd vref_src fn_p20 fp_p20 vg_p20 sp_p20 front iw=-20n
 
 * Comparator trip points, VG ramped up and down through each replica level
-* Average the two trip points of each comparator, so that its delay cancels. A dc sweep
+* Sweep 0.6 V round each replica level at 0.4 mV/us, wide enough for the replicas at every
+* corner and supply. Average the two trip points of each comparator, so that its delay cancels. A dc sweep
 * stalls in gmin stepping wherever the Schmitt triggers switch.
-vgsweep vgs 0 pwl(0 2.5 50u 2.5 60u 2.86 560u 3.06 1060u 2.86 1070u 1.64 1570u 1.84 2070u 1.64)
+vgsweep vgs 0 pwl(0 2.5 50u 2.5 60u 2.6 1560u 3.2 3060u 2.6 3070u 1.5 4570u 2.1 6070u 1.5)
 iibn_off vdd ib_n_off 1u
 iibp_off vdd ib_p_off 1u
 xoff vdd 0 vref_src vgs ib_n_off ib_p_off fo_n fo_p fault_comp
@@ -120,7 +121,7 @@ xoff vdd 0 vref_src vgs ib_n_off ib_p_off fo_n fo_p fault_comp
   echo "i_supply_p20_ua = $&i_supply_p20_ua"
 
   * Comparator offsets, mean trip point minus replica voltage
-  tran 0.2u 2.08m 0 0.5u
+  tran 0.2u 6.08m 0 0.5u
   meas tran vup_n FIND v(vgs) WHEN v(xoff.o2n)=2.5 FALL=1
   meas tran vdn_n FIND v(vgs) WHEN v(xoff.o2n)=2.5 RISE=1
   meas tran ve_n FIND v(xoff.ven) WHEN v(xoff.o2n)=2.5 FALL=1

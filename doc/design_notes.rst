@@ -338,3 +338,39 @@ fault bench runs four short decks (each wire at each turn, from 1 ms before the 
 after it) and reads each level over the logic's 10 to 30 us window (``signoff sim
 signoff/channel.toml fault --corner tt --samples 0``, schematic: margins 38.8 to 89.2 mV,
 every verdict right).
+
+Planted kick fault crawled the core bench
+-----------------------------------------
+
+The first planted circuit fault swapped the kick's drive gates to the other half's
+direction. In the clean-clone run of ``.ci/run`` (commit 6c27c35) the core bench under
+that patch had not finished after its 20 minutes at any corner, so the fault check caught
+nothing. The planted fault is now the kick's arming switch sourced from vss, which leaves
+the kick unarmed: the core bench then runs at its usual pace and reads no kick pulse and
+no XFLAG edge at the backward crossings (``signoff sim signoff/channel.toml core --corner tt
+--samples 0`` on a patched copy). The core bench now counts a crossing that XFLAG misses as
+a crossing with no flag edge, instead of stopping without figures, so that such a failure
+reaches the rows as a value.
+
+Fault run without an operating point
+------------------------------------
+
+In the clean-clone run of ``.ci/run`` (commit 6c27c35), mismatch sample 21 of the fault
+bench found no operating point in its top-turn run with the 2 nA wire: gmin and source
+stepping failed from the node set on VG, and ngspice's transient start ignores the run's
+initial conditions. Sending ngspice straight to gmin stepping (``noopiter``) or loosening
+the node tolerance to 10 uV failed the same way on that deck. Holding VG at its start value
+by ``.ic`` for the operating point breaks the loop there and converges, and the loop
+settles within 0.5 ms, before the turn. ``benches/fault_run.py`` now repeats a run whose
+operating point failed with VG held; sample 21 then holds every verdict (margins 36.2 to
+78.8 mV, SENS_P 17 mV above VREF from that sample's OTA offset).
+
+Fault comparator sweep outside its range
+----------------------------------------
+
+At the three crossing corners of ``make corner-crossings`` the fault comparators' own bench
+found no P-side trip point, and its N-side offset read -38.7 mV at ff with 4.5 V and 70 C:
+VE_N sat at 2.83 V, below the 2.86 to 3.06 V sweep, and VE_P at 1.90 V, above the 1.64 to
+1.84 V one, both ranges having been set around the typical corner. Each sweep now runs 0.6 V
+round its replica (2.6 to 3.2 V and 1.5 to 2.1 V) at the same 0.4 mV/us, and the offsets
+read 0.06 to 2.4 mV at those corners, within the 5 mV budget (``doc/corner_crossing_runs.txt``).

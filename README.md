@@ -24,7 +24,7 @@ extracted netlist.
         │              │◄─ CH (arm)                   │ nanowire  │ shift x5 ├─► logic (VDDL)
         └──────────────┘                              │           │          │ fault_n, fault_p
         VG ─► cross_comp ──► XFLAG ───────────────────┼──────────►│          │ test_l
-        VG ─► fault_comp (replicas at 7 nA) ─► taken as each half ends       └──────────┘
+        VG ─► fault_comp (replicas at 7 nA) ─► levels, sampled at each turn  └──────────┘
  TEST ─► test_switch (1 MOhm res_xhigh_po, force and sense switches) ─┤ SENS_N
  IBIAS ─► bias ─► ramp_source (50 pF MIM) ─► ramp_buffer (class AB) ──┘
                     ▲ CH        │
@@ -38,34 +38,38 @@ drawn. `make layout-plot` makes it from the layouts under `build/layout/`.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `signoff run signoff/channel.toml`
-(the last step of `make test`), with the core extracted from its layout and every other block
-as its schematic, at tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives high) and ff_hot (ff,
-5.5 V, 70 C, passives low). Worst is the value farthest from the limit, with the corner or
-sample where it was read, and least and greatest span all corners and samples. Every gap
-figure is the worst code over the 32 ways of rounding the five edge counts.
+Every figure below comes from one clean-clone run of `.ci/run` (commit 6c27c35, empty HOME),
+whose `signoff run signoff/channel.toml` simulated the core extracted from its layout and
+every other block as its schematic, at tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives
+high) and ff_hot (ff, 5.5 V, 70 C, passives low). The one exception is the regulation loop's
+phase margin: that run found no operating point at 8 of its 9 points, and the row's figures
+come from `signoff sim signoff/channel.toml loop_ac --corner tt,ss_cold --samples 0` and the
+same at ff_hot, run by hand on the fixed bench (commit 78baa81). Worst is the value farthest
+from the limit, with the corner or sample where it was read, and least and greatest span all
+corners and samples. Every gap figure is the worst code over the 32 ways of rounding the five
+edge counts.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | gap error, 1 uA sensor, typical corner | at least -20, at most 20 | -3 | mV | tt | -3 | -3 | met on the schematic |
-| gap error, 1 uA sensor | at least -20, at most 20 | 51 | mV | ff_hot | -4 | 51 | missed on the schematic |
-| gap error, 100 nA sensor | at least -20, at most 20 | 41 | mV | ff_hot | -6 | 41 | missed on the schematic |
-| gap error, 10 uA sensor | at least -20, at most 20 |  | mV |  |  |  | not measured |
-| gap error, 100 nA sensor (stretch) | at least -10, at most 10 | 41 | mV | ff_hot | -6 | 41 | missed on the schematic (stretch) |
-| gap error, 10 uA sensor (stretch) | at least -10, at most 10 |  | mV |  |  |  | not measured (stretch) |
+| gap error, 1 uA sensor | at least -20, at most 20 | -5 | mV | ff_hot | -5 | -3 | met on the schematic |
+| gap error, 100 nA sensor | at least -20, at most 20 | -7 | mV | ff_hot | -7 | -4 | met on the schematic |
+| gap error, 10 uA sensor | at least -20, at most 20 | -6 | mV | ff_hot | -6 | -4 | met on the schematic |
+| gap error, 100 nA sensor (stretch) | at least -10, at most 10 | -7 | mV | ff_hot | -7 | -4 | met on the schematic (stretch) |
+| gap error, 10 uA sensor (stretch) | at least -10, at most 10 | -6 | mV | ff_hot | -6 | -4 | met on the schematic (stretch) |
 | crossing-flag edges per ramp period, 100 nA sensor | at least 2, at most 2 | 2 | edges per period | tt | 2 | 2 | met on the schematic |
-| crossing-flag edges per ramp period, 10 uA sensor | at least 2, at most 2 |  | edges per period |  |  |  | not measured |
-| rising half, deviation from the line through its ends | at most 0.1 |  | % of span |  |  |  | not measured |
-| falling half, deviation from the line through its ends | at most 0.1 |  | % of span |  |  |  | not measured |
+| crossing-flag edges per ramp period, 10 uA sensor | at least 2, at most 2 | 2 | edges per period | tt | 2 | 2 | met on the schematic |
+| rising half, deviation from the line through its ends | at most 0.1 | 0.05236 | % of span | ff_hot | 0.030803 | 0.05236 | met on the schematic |
+| falling half, deviation from the line through its ends | at most 0.1 | 0.064383 | % of span | tt | 0.054853 | 0.064383 | met on the schematic |
 | 2 nA wire flagged at both ramp ends | at least 2, at most 2 | 2 | polarities | tt | 2 | 2 | met on the schematic |
 | 20 nA wire passed at both ramp ends | at least 2, at most 2 | 2 | polarities | tt | 2 | 2 | met on the schematic |
 | 2 nA wire flagged, mismatch samples | at least 2, at most 2 |  | polarities |  |  |  | not measured |
 | 20 nA wire passed, mismatch samples | at least 2, at most 2 |  | polarities |  |  |  | not measured |
-| regulation loop phase margin, 100 nA to 10 uA | at least 45 |  | deg |  |  |  | not measured |
+| regulation loop phase margin, 100 nA to 10 uA | at least 45 | 68.297 | deg | ff_hot isens=1e-07 | 68.297 | 89.196 | met on the schematic (bench run by hand after the fix, see below) |
 | ramp buffer phase margin, 100 nA to 10 uA | at least 45 | 78.418 | deg | ff_hot isens=1e-07 | 78.418 | 83.044 | met on the schematic |
-| ramp turnarounds after power-up with the capacitor discharged | at least 2 | 1 | turnarounds | ss_cold | 1 | 3 | missed on the schematic |
-| gap read in test mode | at least -15, at most 15 | 108 | mV | ff_hot | 6 | 108 | missed on the schematic |
-| supply current without the sensor's, typical | at most 120 |  | uA |  |  |  | not measured |
+| ramp turnarounds after power-up with the capacitor discharged | at least 2 | 2 | turnarounds | ss_cold | 2 | 4 | met on the schematic |
+| gap read in test mode | at least -15, at most 15 | 9 | mV | ff_hot | 6 | 9 | met on the schematic |
+| supply current without the sensor's, typical | at most 120 | 44.475 | uA | tt | 44.475 | 44.475 | met on the schematic |
 | model gap minus transistor gap, 100 nA sensor | at least -5, at most 5 |  | mV |  |  |  | not measured |
 | logic bench failures against the model | at most 0 |  | failures |  |  |  | not measured |
 | unknown output bits after reset | at most 0 |  | bits |  |  |  | not measured |
@@ -73,33 +77,43 @@ figure is the worst code over the 32 ways of rounding the five edge counts.
 | worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | violations after detailed routing | at most 0 |  | violations |  |  |  | not measured |
 | CH edges at each ramp turn, 100 nA wire | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
-| CH edges at each ramp turn, 10 uA wire | at most 1 |  | edges per turn |  |  |  | not measured |
+| CH edges at each ramp turn, 10 uA wire | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
 | CH edges at each ramp turn after power-up | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
-| rising half | at least 18, at most 28 | 18.627 | ms | ff_hot | 18.627 | 25.232 | met on the schematic |
-| falling half | at least 18, at most 28 | 18.48 | ms | ff_hot | 18.48 | 25.392 | met on the schematic |
-| rising half in test mode | at least 4.5 | 4.672 | ms | ff_hot | 4.672 | 6.3263 | met on the schematic |
-| falling half in test mode | at least 4.5 | 4.6347 | ms | ff_hot | 4.6347 | 6.3677 | met on the schematic |
-| gap error, 100 nA wire, mismatch samples | at least -20, at most 20 | 21 | mV | tt sample 6 | -10 | 21 | missed on the schematic |
-| spread of the unquantised gap over the mismatch samples | at most 3.3 | 7.5235 | mV | tt, sigma of 10 samples | 7.5235 | 7.5235 | missed on the schematic (stretch) |
-| rising half, mismatch samples | at least 18, at most 28 | 20.966 | ms | tt sample 4 | 20.966 | 23.084 | met on the schematic |
-| falling half, mismatch samples | at least 18, at most 28 | 21.322 | ms | tt sample 2 | 21.322 | 22.541 | met on the schematic |
-| largest number of kick pulses at one crossing, 100 nA and 10 uA wires and test resistor | at most 1 |  | pulses per crossing |  |  |  | not measured |
-| smallest number of kick pulses at one crossing | at least 1 |  | pulses per crossing |  |  |  | not measured |
-| largest number of kick pulses at one crossing, mismatch samples | at most 1 | 1 | pulses per crossing | tt sample 1 | 1 | 1 | met on the schematic |
-| smallest number of kick pulses at one crossing, mismatch samples | at least 1 | 1 | pulses per crossing | tt sample 1 | 1 | 1 | met on the schematic |
-| XFLAG edges through both crossings, 100 nA wire | at least 2, at most 2 |  | edges |  |  |  | not measured |
-| XFLAG edges through both crossings, 10 uA wire | at least 2, at most 2 |  | edges |  |  |  | not measured |
-| XFLAG edges through both crossings, test resistor at 360 V/s | at least 2, at most 2 |  | edges |  |  |  | not measured |
-| XFLAG edges after VG starts on the wrong side of the dead zone | at least 2, at most 2 |  | edges |  |  |  | not measured |
+| rising half | at least 18, at most 28 | 18.627 | ms | ff_hot | 18.627 | 25.236 | met on the schematic |
+| falling half | at least 18, at most 28 | 18.48 | ms | ff_hot | 18.48 | 25.396 | met on the schematic |
+| rising half in test mode | at least 4.5 | 4.6731 | ms | ff_hot | 4.6731 | 6.3263 | met on the schematic |
+| falling half in test mode | at least 4.5 | 4.6347 | ms | ff_hot | 4.6347 | 6.367 | met on the schematic |
+| gap error, 100 nA wire, mismatch samples | at least -20, at most 20 | -8 | mV | tt sample 8 | -8 | -2 | met on the schematic |
+| spread of the unquantised gap over the mismatch samples | at most 3.3 | 2.0446 | mV | tt, sigma of 10 samples | 2.0446 | 2.0446 | met on the schematic (stretch) |
+| rising half, mismatch samples | at least 18, at most 28 | 21.179 | ms | tt sample 2 | 21.179 | 22.469 | met on the schematic |
+| falling half, mismatch samples | at least 18, at most 28 | 21.281 | ms | tt sample 2 | 21.281 | 22.569 | met on the schematic |
+| largest number of kick pulses at one crossing, 100 nA and 10 uA wires and test resistor | at most 1 | 1 | pulses per crossing | tt | 1 | 1 | met on the schematic |
+| smallest number of kick pulses at one crossing | at least 1 | 1 | pulses per crossing | tt | 1 | 1 | met on the schematic |
+| largest number of kick pulses at one crossing, 10 uA wire and test resistor, mismatch samples | at most 1 | 1 | pulses per crossing | tt sample 1 | 1 | 1 | met on the schematic |
+| smallest number of kick pulses at one crossing, 10 uA wire and test resistor, mismatch samples | at least 1 | 1 | pulses per crossing | tt sample 1 | 1 | 1 | met on the schematic |
+| XFLAG edges through both crossings, 100 nA wire | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
+| XFLAG edges through both crossings, 10 uA wire | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
+| XFLAG edges through both crossings, test resistor at 360 V/s | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
+| XFLAG edges after VG starts on the wrong side of the dead zone | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
 
-Everything that is not met stands in `signoff/pending` with its figures. At ff_hot the kick does
-not fire, SENS_P leaves VREF before each crossing, and the gap reads 41 to 57 mV high (see
-`doc/design_notes.rst`). The drawn core passes `signoff run signoff/core.toml`: DRC (Magic and
-KLayout), LVS, capacitance extraction and one row on each cell at the three corners.
+In that run one of the 30 fault mismatch samples (sample 21, top turn, 2 nA wire) found no
+operating point, so both fault mismatch rows gave no value. The fault bench now repeats such
+a run with VG held for the operating point; sample 21, rerun by hand through
+`benches/fault_run.py` with that run's own header and netlist, holds all four verdicts with
+margins of 36.2 to 78.8 mV. Everything else that is not met, the model and the logic, stands
+in `signoff/pending`.
+The same clean-clone run took 57 minutes on 8 cores, over the 30 minutes that CI aims at; the
+fault bench's 30 samples, the gap bench's 10 and the core bench's 10 take most of it. Its
+check of the planted kick fault timed out (the fault then planted swapped the kick's
+direction, and the core bench crawled under it); the fault is now a kick that is never armed.
+The drawn core passed `signoff run signoff/core.toml` (DRC in Magic and KLayout, LVS,
+capacitance extraction and one row on each cell at the three corners) in the layout's own
+run; the clean-clone run above stopped before it.
 
 Outside CI, `make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30 samples at ss_cold,
-and `make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp at the trigger and
-under 0.001 mV at the comparator.
+`make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp at the trigger and
+under 0.001 mV at the comparator, and `make corner-crossings` runs the block benches at the
+crossings of the supply, temperature and passive ranges (`doc/corner_crossing_runs.txt`).
 
 ## Setup
 
