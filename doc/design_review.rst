@@ -137,8 +137,9 @@ a case is the same fault as an R or S finding, its row names that finding.
      - serious
      - The threshold sits near the loop's tracking limit (about 4 mV, 6 mV in test mode),
        well above the comparison's offset.
-     - Rows core_kick_once_mismatch and core_kick_fires_mismatch over 10 fixed-seed samples,
-       and gap_100n_mismatch over 10 samples of the whole channel.
+     - Rows core_kick_once_mismatch and core_kick_fires_mismatch over 10 fixed-seed samples
+       of the core bench's 10 uA and test-resistor cases, both directions each (bench
+       ``core_mc``), and gap_100n_mismatch over 10 samples of the whole channel.
    * - R3
      - Supply spikes of 0.4 to 1.6 mA at every kick pulse and CH edge, from static gates on
        slow nodes.
