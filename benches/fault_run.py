@@ -191,7 +191,7 @@ def run(folder, name, peak, turn):
     # In one of 30 mismatch samples at tt (top turn, 2 nA wire) gmin and source stepping both
     # failed from the node set, and ngspice's transient start ignores the initial conditions
     # that the run needs. Holding VG for the operating point breaks the loop there, and the
-    # loop settles within 0.5 ms, long before the turn.
+    # loop settles within 0.5 ms, before the turn.
     if returncode == 0 and operating_point_failed(log):
         print(f"fault_run: {name}: no operating point from the node set on VG; "
               "repeating with VG held for the operating point", flush=True)

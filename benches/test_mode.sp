@@ -7,8 +7,8 @@ Channel gap in test mode, 1 MOhm resistor
 * capacitor 20 mV above VLO, CH low
 * Hold XFLAG low and start VG on the NMOS side for the operating point.
 .ic v(xchan.vcap)=1.62 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0
-* Start the kick done and the fault flops in a defined state; left free, their loops gave the
-* operating point no solution at ss_cold and ngspice fell back to a transient start.
+* Start the kick done, with its armed state low; left free, its state loops gave the operating
+* point no solution at ss_cold and ngspice fell back to a transient start.
 .ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0
 .nodeset v(xchan.vg)=3.2
 
