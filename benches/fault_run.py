@@ -166,8 +166,14 @@ def describe(value):
     return {True: "right", False: "wrong", None: "changing"}[value]
 
 
-def operating_point_failed(log):
-    return any("transient op" in line.lower() for line in log.splitlines())
+def problem(log):
+    """The first log line that voids a run, or None. A failed operating point falls back to a
+    transient start that ignores the initial conditions, so it voids the run too."""
+    for line in log.splitlines():
+        lowered = line.lower()
+        if "transient op" in lowered or lowered.startswith("error") or "timestep too small" in lowered:
+            return line.strip()
+    return None
 
 
 def simulate(case, text):
@@ -192,18 +198,16 @@ def run(folder, name, peak, turn):
     # failed from the node set, and ngspice's transient start ignores the initial conditions
     # that the run needs. Holding VG for the operating point breaks the loop there, and the
     # loop settles within 0.5 ms, before the turn.
-    if returncode == 0 and operating_point_failed(log):
+    if returncode == 0 and "transient op" in (problem(log) or "").lower():
         print(f"fault_run: {name}: no operating point from the node set on VG; "
               "repeating with VG held for the operating point", flush=True)
         returncode, log, seconds = simulate(case, deck(peak, turn, hold_vg=True))
         print(f"fault_run: {name}: ngspice took {seconds:.0f} CPU-s", flush=True)
     if returncode != 0:
         raise MeasureError(f"ngspice exited with {returncode}, see {case / 'run.log'}")
-    # A failed operating point falls back to a transient start that ignores the initial conditions.
-    for line in log.splitlines():
-        lowered = line.lower()
-        if "transient op" in lowered or lowered.startswith("error") or "timestep too small" in lowered:
-            raise MeasureError(f"{line.strip()}, see {case / 'run.log'}")
+    found = problem(log)
+    if found:
+        raise MeasureError(f"{found}, see {case / 'run.log'}")
     return strip_vectors(read_table(case / "fault.dat"))
 
 
