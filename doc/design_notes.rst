@@ -295,16 +295,18 @@ Fix: two weak keepers on ``ka`` (50 nA up and 100 nA down, switched by ``done``)
 armed state a latch, which the benches start low by ``.ic``. The core bench's 100 nA case
 now arms the kick 13.3 ms before each crossing, as the channel does (1.2 V of ramp at
 90 V/s). After the fix: gap_1u at ff_hot reads -5 mV (``signoff sim
-signoff/channel.toml gap_1u --corner ff_hot --samples 0``, schematic), test_mode 9 mV at
+signoff/channel.toml gap_1u --corner ff_hot --samples 0``, extracted core, other blocks
+schematic), test_mode 9 mV at
 ff_hot, gap_10u -4 mV at tt, and the core bench gives one pulse per crossing in all four
 cases at tt and ff_hot (``signoff sim signoff/channel.toml core --corner ff_hot --samples
-0``, schematic).
+0``, extracted core, other blocks schematic).
 
 Power-up half at the slow corner
 --------------------------------
 
 The ss_cold power-up bench gave one turn in its 80 ms run (``signoff sim
-signoff/channel.toml startup --corner ss_cold --samples 0``). The capacitor stayed within
+signoff/channel.toml startup --corner ss_cold --samples 0``, extracted core, other blocks
+schematic). The capacitor stayed within
 7 mV of 0 V for the first 18 ms with CH high: the ramp source's ten-unit series stacks start
 at 0 V and charge their own nodes with their 4.5 nA until the cascode conducts, and the ramp
 mirror's gate line settles over the same time. The 0 V to 3.4 V half then ends at 65.5 ms
@@ -324,7 +326,8 @@ lost before each crossing at ff_hot) the clean-clone run found no operating poin
 points. The bench now takes its operating point from 1 ms of transient in 2 us steps
 (ngspice's ``optran 0 0 0 2u 1m 0``), which settles at every corner tried, and fails when
 SENS_P ends more than 5 mV off VREF (the deck of the failing clean-clone point at tt and
-1 uA, rerun by hand: SENS_P 0.2 mV off VREF, phase margin 87.5 degrees).
+1 uA, rerun by hand: SENS_P 0.2 mV off VREF, phase margin 87.5 degrees; extracted core, the kick
+and the fault comparators schematic).
 
 Fault verdicts as levels
 ------------------------
@@ -336,7 +339,8 @@ plan lets the logic sample each comparator's level at its own CH edge instead, s
 were removed: each Schmitt-regenerated verdict now drives FAULT_N or FAULT_P directly, and the
 fault bench runs four short decks (each wire at each turn, from 1 ms before the turn to 60 us
 after it) and reads each level over the logic's 10 to 30 us window (``signoff sim
-signoff/channel.toml fault --corner tt --samples 0``, schematic: margins 38.8 to 89.2 mV,
+signoff/channel.toml fault --corner tt --samples 0``, extracted core, other blocks schematic:
+margins 38.8 to 89.2 mV,
 every verdict right).
 
 Planted kick fault crawled the core bench
@@ -348,7 +352,7 @@ that patch had not finished after its 20 minutes at any corner, so the fault che
 nothing. The planted fault is now the kick's arming switch sourced from vss, which leaves
 the kick unarmed: the core bench then runs at its usual pace and reads no kick pulse and
 no XFLAG edge at the backward crossings (``signoff sim signoff/channel.toml core --corner tt
---samples 0`` on a patched copy). The core bench now counts a crossing that XFLAG misses as
+--samples 0`` on a patched copy, extracted core, other blocks schematic). The core bench now counts a crossing that XFLAG misses as
 a crossing with no flag edge, instead of stopping without figures, so that such a failure
 reaches the rows as a value.
 
@@ -363,7 +367,8 @@ the node tolerance to 10 uV failed the same way on that deck. Holding VG at its 
 by ``.ic`` for the operating point breaks the loop there and converges, and the loop
 settles within 0.5 ms, before the turn. ``benches/fault_run.py`` now repeats a run whose
 operating point failed with VG held; sample 21 then holds every verdict (margins 36.2 to
-78.8 mV, SENS_P 17 mV above VREF from that sample's OTA offset).
+78.8 mV, SENS_P 17 mV above VREF from that sample's OTA offset; ``benches/fault_run.py`` run by
+hand with that run's header and netlist, extracted core, other blocks schematic).
 
 Fault comparator sweep outside its range
 ----------------------------------------
@@ -373,4 +378,5 @@ found no P-side trip point, and its N-side offset read -38.7 mV at ff with 4.5 V
 VE_N sat at 2.83 V, below the 2.86 to 3.06 V sweep, and VE_P at 1.90 V, above the 1.64 to
 1.84 V one, both ranges having been set around the typical corner. Each sweep now runs 0.6 V
 round its replica (2.6 to 3.2 V and 1.5 to 2.1 V) at the same 0.4 mV/us, and the offsets
-read 0.06 to 2.4 mV at those corners, within the 5 mV budget (``doc/corner_crossing_runs.txt``).
+read 0.06 to 2.4 mV at those corners, within the 5 mV budget (``make corner-crossings``,
+schematic, recorded in ``doc/corner_crossing_runs.txt``).

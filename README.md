@@ -47,7 +47,8 @@ come from `signoff sim signoff/channel.toml loop_ac --corner tt,ss_cold --sample
 same at ff_hot, run by hand on the fixed bench (commit 78baa81). Worst is the value farthest
 from the limit, with the corner or sample where it was read, and least and greatest span all
 corners and samples. Every gap figure is the worst code over the 32 ways of rounding the five
-edge counts.
+edge counts. The Status column is signoff's own wording, which says schematic because every
+block but the core is simulated as its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -110,8 +111,8 @@ The drawn core passed `signoff run signoff/core.toml` (DRC in Magic and KLayout,
 capacitance extraction and one row on each cell at the three corners) in the layout's own
 run; the clean-clone run above stopped before it.
 
-Outside CI, `make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30 samples at ss_cold,
-`make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp at the trigger and
+Outside CI (schematics, except the extracted core in the last run of `make corner-crossings`),
+`make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30 samples at ss_cold, `make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp at the trigger and
 under 0.001 mV at the comparator, and `make corner-crossings` runs the block benches at the
 crossings of the supply, temperature and passive ranges (`doc/corner_crossing_runs.txt`).
 
