@@ -38,17 +38,14 @@ drawn. `make layout-plot` makes it from the layouts under `build/layout/`.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 6c27c35, empty HOME),
-whose `signoff run signoff/channel.toml` simulated the core extracted from its layout and
-every other block as its schematic, at tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives
-high) and ff_hot (ff, 5.5 V, 70 C, passives low). The one exception is the regulation loop's
-phase margin: that run found no operating point at 8 of its 9 points, and the row's figures
-come from `signoff sim signoff/channel.toml loop_ac --corner tt,ss_cold --samples 0` and the
-same at ff_hot, run by hand on the fixed bench (commit 78baa81). Worst is the value farthest
-from the limit, with the corner or sample where it was read, and least and greatest span all
-corners and samples. Every gap figure is the worst code over the 32 ways of rounding the five
-edge counts. The Status column is signoff's own wording, which says schematic because every
-block but the core is simulated as its schematic.
+Every figure below comes from one clean-clone run of `.ci/run` (commit 35860c9, empty HOME,
+no other simulation on the machine), whose `signoff run signoff/channel.toml` simulated the
+core extracted from its layout and every other block as its schematic, at tt (5.0 V, 27 C),
+ss_cold (ss, 4.5 V, 0 C, passives high) and ff_hot (ff, 5.5 V, 70 C, passives low). Worst is
+the value farthest from the limit, with the corner or sample where it was read, and least and
+greatest span all corners and samples. Every gap figure is the worst code over the 32 ways of
+rounding the five edge counts. The Status column is signoff's own wording, which says
+schematic because every block but the core is simulated as its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,9 +61,9 @@ block but the core is simulated as its schematic.
 | falling half, deviation from the line through its ends | at most 0.1 | 0.064383 | % of span | tt | 0.054853 | 0.064383 | met on the schematic |
 | 2 nA wire flagged at both ramp ends | at least 2, at most 2 | 2 | polarities | tt | 2 | 2 | met on the schematic |
 | 20 nA wire passed at both ramp ends | at least 2, at most 2 | 2 | polarities | tt | 2 | 2 | met on the schematic |
-| 2 nA wire flagged, mismatch samples | at least 2, at most 2 |  | polarities |  |  |  | not measured |
-| 20 nA wire passed, mismatch samples | at least 2, at most 2 |  | polarities |  |  |  | not measured |
-| regulation loop phase margin, 100 nA to 10 uA | at least 45 | 68.297 | deg | ff_hot isens=1e-07 | 68.297 | 89.196 | met on the schematic (bench run by hand after the fix, see below) |
+| 2 nA wire flagged, mismatch samples | at least 2, at most 2 | 2 | polarities | tt sample 1 | 2 | 2 | met on the schematic |
+| 20 nA wire passed, mismatch samples | at least 2, at most 2 | 2 | polarities | tt sample 1 | 2 | 2 | met on the schematic |
+| regulation loop phase margin, 100 nA to 10 uA | at least 45 | 68.297 | deg | ff_hot isens=1e-07 | 68.297 | 89.196 | met on the schematic |
 | ramp buffer phase margin, 100 nA to 10 uA | at least 45 | 78.418 | deg | ff_hot isens=1e-07 | 78.418 | 83.044 | met on the schematic |
 | ramp turnarounds after power-up with the capacitor discharged | at least 2 | 2 | turnarounds | ss_cold | 2 | 4 | met on the schematic |
 | gap read in test mode | at least -15, at most 15 | 9 | mV | ff_hot | 6 | 9 | met on the schematic |
@@ -97,23 +94,19 @@ block but the core is simulated as its schematic.
 | XFLAG edges through both crossings, test resistor at 360 V/s | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
 | XFLAG edges after VG starts on the wrong side of the dead zone | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
 
-In that run one of the 30 fault mismatch samples (sample 21, top turn, 2 nA wire) found no
-operating point, so both fault mismatch rows gave no value. The fault bench now repeats such
-a run with VG held for the operating point; sample 21, rerun by hand through
-`benches/fault_run.py` with that run's own header and netlist, holds all four verdicts with
-margins of 36.2 to 78.8 mV. Everything else that is not met, the model and the logic, stands
-in `signoff/pending`.
-The same clean-clone run took 57 minutes on 8 cores, over the 30 minutes that CI aims at; the
-fault bench's 30 samples, the gap bench's 10 and the core bench's 10 take most of it. Its
-check of the planted kick fault timed out (the fault then planted swapped the kick's
-direction, and the core bench crawled under it); the fault is now a kick that is never armed.
-The drawn core passed `signoff run signoff/core.toml` (DRC in Magic and KLayout, LVS,
-capacitance extraction and one row on each cell at the three corners) in the layout's own
-run; the clean-clone run above stopped before it.
+The rows not measured are the model's and the logic's, which are not built yet; they stand in
+`signoff/pending`. In the fault bench, mismatch sample 21 found no operating point from the
+node set on VG in its top-turn run with the 2 nA wire and was repeated with VG held for the
+operating point; every sample holds both verdicts. signoff notes that loop_ac's operating
+point comes from a transient (the bench's 1 ms one), and the bench fails whenever SENS_P ends
+more than 5 mV off VREF. The planted kick fault (an unarmed kick) is caught. The run took
+25.6 minutes on 8 cores, and `signoff run signoff/core.toml` in it ended SIGNOFF PASS: DRC in
+Magic and KLayout, LVS, capacitance extraction, one row on each drawn cell at the three
+corners, and the planted layout fault caught.
 
 Outside CI (schematics, except the extracted core in the last run of `make corner-crossings`),
-`make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30 samples at ss_cold, `make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp at the trigger and
-under 0.001 mV at the comparator, and `make corner-crossings` runs the block benches at the
+`make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30 samples at ss_cold, `make jitter`
+estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp at the trigger and under 0.001 mV at the comparator, and `make corner-crossings` runs the block benches at the
 crossings of the supply, temperature and passive ranges (`doc/corner_crossing_runs.txt`).
 
 ## Setup
