@@ -6,7 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: all model layout layout-plot channel test unit signoff f1 blocks ramp-mismatch corner-crossings jitter clean
+.PHONY: all model layout layout-plot channel test unit signoff f1 blocks ramp-mismatch corner-crossings jitter \
+        model-parameters cases model-sweep plots clean
 
 all: channel
 
@@ -76,6 +77,30 @@ corner-crossings: $(OSDI) $(LAYOUTS)
 jitter: $(OSDI)
 	{ echo "make jitter: $(PYTHON) scripts/run_bench.py benches/xflag_jitter.sp (schematic, tt; an estimate from .noise)"; \
 	  $(PYTHON) scripts/run_bench.py benches/xflag_jitter.sp; } 2>&1 | tee doc/jitter_runs.txt
+
+# Model parameters at the typical corner, which the logic bench cases are made from
+model-parameters: $(OSDI) $(LAYOUTS)
+	signoff sim signoff/channel.toml model_blocks --corner tt --samples 0 --out build/work/model_parameters
+	$(PYTHON) -c "import json, sys; data = json.load(open(sys.argv[1])); \
+	  data['generated'] += ' (make model-parameters: signoff sim signoff/channel.toml model_blocks --corner tt; hold core extracted, other blocks schematic)'; \
+	  json.dump(data, open(sys.argv[2], 'w'), indent=2)" \
+	  build/work/model_parameters/spec/model_blocks/tt/model_parameters.json tests/cases/model_parameters_tt.json
+
+# Logic bench cases from the channel model
+cases:
+	$(PYTHON) scripts/make_cases.py tests/cases/model_parameters_tt.json
+
+# Gap on the model against the wire's peak and the sweep rate at every corner, outside CI
+SWEEP_CORNERS := tt ss_cold ff_hot
+model-sweep: $(OSDI) $(LAYOUTS)
+	{ for corner in $(SWEEP_CORNERS); do \
+	    echo "make model-sweep: signoff sim signoff/channel.toml model_sweep --corner $$corner (model; parameters from the extracted hold core and the schematic ramp)"; \
+	    signoff sim signoff/channel.toml model_sweep --corner $$corner --samples 0 --out build/work/model_sweep_$$corner || exit 1; \
+	  done; } 2>&1 | tee doc/model_sweep_runs.txt
+
+# Datasheet plots from the recorded runs
+plots:
+	$(PYTHON) scripts/plot_datasheet.py
 
 clean:
 	rm -rf build

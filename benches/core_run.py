@@ -31,6 +31,8 @@ class Case:
     test: int
     recovery: bool = False
     lead: float = LEAD
+    turn_rate: float = FAST_RATE
+    settle: float = SETTLE
 
 
 CASES = [
@@ -47,8 +49,8 @@ def schedule(case):
     The operating point starts below the wire's forward crossing with SENS_N under VREF, so the
     wire's undecided direction state still asks for the NMOS follower, and a fast pre-roll then
     sets that state. The ramp reaches each crossing at the case's rate after its lead. The stretch
-    between the crossings (turn at 3.4 V for a wire) is swept fast while the kick is done, so
-    both crossings fit in under 3 ms.
+    between the crossings (turn at 3.4 V for a wire) is swept at the case's turn rate, fast by
+    default while the kick is done, so that both crossings fit in under 3 ms.
     """
     rate, forward, backward = case.rate, 2.5 + case.vcross, 2.5 - case.vcross
     start_level = forward - rate * case.lead
@@ -59,19 +61,19 @@ def schedule(case):
     t = t_forward + POST
     level = forward + rate * POST
     points.append((t, level))
-    resume = backward + rate * (case.lead + SETTLE)
+    resume = backward + rate * (case.lead + case.settle)
     top = 3.4 if case.sensor != "resistor" else resume
-    t += (top - level) / FAST_RATE
+    t += (top - level) / case.turn_rate
     points.append((t, top))
     if top != resume:
-        t += (top - resume) / FAST_RATE
+        t += (top - resume) / case.turn_rate
         points.append((t, resume))
     t_fast_end = t
-    t_backward = t + case.lead + SETTLE
+    t_backward = t + case.lead + case.settle
     t_stop = t_backward + POST
     points.append((t_stop, backward - rate * POST))
-    ch_rise = 20e-6 if case.recovery else start + SETTLE
-    ch_fall = t_fast_end + SETTLE
+    ch_rise = 20e-6 if case.recovery else start + case.settle
+    ch_fall = t_fast_end + case.settle
     return points, ch_rise, ch_fall, t_forward, t_backward, t_stop
 
 

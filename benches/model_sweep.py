@@ -1,0 +1,104 @@
+"""Channel model over the wire's peak current and the sweep rate."""
+
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import core_run
+import model_run
+from readout.measure import CLOCK_HZ, MeasureError, figure, read_table, strip_vectors
+from readout.model import (COUNT_LIMIT, VREF, exact_gap_mv, load_parameters, period_times,
+                           rounded_gaps)
+
+PEAKS = ["100n", "200n", "500n", "1u", "2u", "5u", "10u"]
+HALVES_MS = [5, 10, 20, 30, 40]
+RATE_WIRE = "1u"
+TRUE_GAP_MV = 600
+WORKERS = int(os.environ.get("MODEL_SWEEP_WORKERS", "4"))
+
+
+def crossing_at(folder, peak, rate):
+    """Crossing parameters of the hold core for one wire and sweep rate."""
+    case = core_run.Case(f"{peak}_{rate:.0f}", f"{peak} wire at {rate:.1f} V/s", peak, rate, 0.3, 0,
+                         lead=model_run.channel_lead(rate), turn_rate=rate,
+                         settle=model_run.CH_DELAY)
+    table = core_run.simulate(folder, case)
+    _, ch_rise, ch_fall, t_forward, t_backward, t_stop = core_run.schedule(case)
+    found = {}
+    for label, direction, low, high, ideal in (("forward", 1, ch_rise, ch_fall, t_forward),
+                                               ("backward", -1, ch_fall, t_stop, t_backward)):
+        result = core_run.crossing(table, case, direction, low, high, ideal)
+        if result["pulses"] != 1 or "lag_mv" not in result:
+            raise MeasureError(f"{case.label}: the {label} crossing gave {result['pulses']} kick pulses")
+        found[label] = {"threshold_mv": result["threshold_mv"], "trigger_mv": result["lag_mv"],
+                        "travel": result["travel_mv"] * 1e-3 / rate,
+                        "comparator": result["comp_mv"] * 1e-3 / rate}
+    return found
+
+
+def judge(ramp, crossing):
+    """Exact gap, worst code error over the 32 roundings, and whether a half overranges."""
+    parameters = load_parameters({"ramp": ramp, **crossing})
+    times = period_times(parameters)
+    halves = (times.fall, times.next_rise - times.fall)
+    over = any(half * CLOCK_HZ > COUNT_LIMIT for half in halves)
+    errors = [code - TRUE_GAP_MV for code in rounded_gaps(times)]
+    return exact_gap_mv(times), max(errors, key=abs), over, halves
+
+
+def main():
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if variable not in os.environ:
+            print(f"model_sweep: {variable} is not set; run this through signoff", file=sys.stderr)
+            return 1
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "model_sweep"))
+
+    # Ramp of this corner
+    try:
+        print("model_sweep: ramp blocks", flush=True)
+        process = model_run.start(folder / "ramp", "ramp", model_run.ramp_deck())
+        model_run.finish(process, folder / "ramp", "ramp")
+        ramp = model_run.ramp_parameters(strip_vectors(read_table(folder / "ramp" / "ramp.dat")))
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"model_sweep: ramp simulation failed: {error}", file=sys.stderr)
+        return 1
+    own_rate = (ramp["rate_up"] + ramp["rate_down"]) / 2
+    span = ramp["top"] - ramp["bottom"]
+
+    # Hold core at every point, in parallel runs of one thread each
+    points = [("peak", peak, own_rate) for peak in PEAKS]
+    points += [("half", RATE_WIRE, span / (half * 1e-3)) for half in HALVES_MS]
+    print(f"model_sweep: {len(points)} hold core runs, {WORKERS} at a time", flush=True)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(crossing_at, folder / "core", peak, rate) for _, peak, rate in points]
+    status = 0
+    records = []
+    for (kind, peak, rate), future, label in zip(points, futures, PEAKS + [f"{h}ms" for h in HALVES_MS]):
+        try:
+            crossing = future.result()
+        except (MeasureError, KeyError, OSError) as error:
+            print(f"model_sweep: {kind} {label}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        scale = rate / own_rate
+        point_ramp = dict(ramp, rate_up=ramp["rate_up"] * scale, rate_down=ramp["rate_down"] * scale)
+        gap, worst, over, halves = judge(point_ramp, crossing)
+        figure(f"{kind}_{label}_gap_mv", gap)
+        figure(f"{kind}_{label}_gap_err_mv", worst)
+        figure(f"{kind}_{label}_overrange", int(over))
+        records.append({"kind": kind, "label": label, "peak": peak, "rate": rate, "gap_mv": gap,
+                        "gap_err_mv": worst, "overrange": over, "t_up_ms": halves[0] * 1e3,
+                        "t_dn_ms": halves[1] * 1e3, "crossing": crossing})
+    (folder / "model_sweep.json").write_text(json.dumps({"ramp": ramp, "points": records}, indent=2) + "\n")
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
