@@ -7,7 +7,7 @@ CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
 .PHONY: all model layout layout-plot channel test unit signoff f1 blocks ramp-mismatch corner-crossings jitter \
-        model-parameters cases model-sweep plots clean
+        model-parameters cases model-sweep model-sweep-record plots clean
 
 all: channel
 
@@ -96,7 +96,16 @@ model-sweep: $(OSDI) $(LAYOUTS)
 	{ for corner in $(SWEEP_CORNERS); do \
 	    echo "make model-sweep: signoff sim signoff/channel.toml model_sweep --corner $$corner (model; parameters from the extracted hold core and the schematic ramp)"; \
 	    signoff sim signoff/channel.toml model_sweep --corner $$corner --samples 0 --out build/work/model_sweep_$$corner || exit 1; \
-	  done; } 2>&1 | tee doc/model_sweep_runs.txt
+	  done; } 2>&1 | tee build/work/model_sweep.log
+	$(MAKE) --no-print-directory model-sweep-record
+
+# Figures of the last model-sweep, one line each, from each corner's own log
+model-sweep-record:
+	{ cat build/work/model_sweep.log; \
+	  for corner in $(SWEEP_CORNERS); do \
+	    echo "Figures at $$corner:"; \
+	    grep ' = ' build/work/model_sweep_$$corner/spec/model_sweep/$$corner/command.log | sed "s/^/$$corner: /"; \
+	  done; } > doc/model_sweep_runs.txt
 
 # Datasheet plots from the recorded runs
 plots:

@@ -4,43 +4,21 @@ import json
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import core_run
 import model_run
 from readout.measure import CLOCK_HZ, MeasureError, figure, read_table, strip_vectors
-from readout.model import (COUNT_LIMIT, VREF, exact_gap_mv, load_parameters, period_times,
-                           rounded_gaps)
+from readout.model import COUNT_LIMIT, exact_gap_mv, load_parameters, period_times, rounded_gaps
 
 PEAKS = ["100n", "200n", "500n", "1u", "2u", "5u", "10u"]
 HALVES_MS = [5, 10, 20, 30, 40]
 RATE_WIRE = "1u"
 TRUE_GAP_MV = 600
 WORKERS = int(os.environ.get("MODEL_SWEEP_WORKERS", "4"))
-
-
-def crossing_at(folder, peak, rate):
-    """Crossing parameters of the hold core for one wire and sweep rate."""
-    case = core_run.Case(f"{peak}_{rate:.0f}", f"{peak} wire at {rate:.1f} V/s", peak, rate, 0.3, 0,
-                         lead=model_run.channel_lead(rate), turn_rate=rate,
-                         settle=model_run.CH_DELAY)
-    table = core_run.simulate(folder, case)
-    _, ch_rise, ch_fall, t_forward, t_backward, t_stop = core_run.schedule(case)
-    found = {}
-    for label, direction, low, high, ideal in (("forward", 1, ch_rise, ch_fall, t_forward),
-                                               ("backward", -1, ch_fall, t_stop, t_backward)):
-        result = core_run.crossing(table, case, direction, low, high, ideal)
-        if result["pulses"] != 1 or "lag_mv" not in result:
-            raise MeasureError(f"{case.label}: the {label} crossing gave {result['pulses']} kick pulses")
-        found[label] = {"threshold_mv": result["threshold_mv"], "trigger_mv": result["lag_mv"],
-                        "travel": result["travel_mv"] * 1e-3 / rate,
-                        "comparator": result["comp_mv"] * 1e-3 / rate}
-    return found
 
 
 def judge(ramp, crossing):
@@ -77,7 +55,8 @@ def main():
     points += [("half", RATE_WIRE, span / (half * 1e-3)) for half in HALVES_MS]
     print(f"model_sweep: {len(points)} hold core runs, {WORKERS} at a time", flush=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(crossing_at, folder / "core", peak, rate) for _, peak, rate in points]
+        futures = [pool.submit(model_run.crossing_parameters, folder / "core", rate, peak, f"{peak}_{rate:.0f}")
+                   for _, peak, rate in points]
     status = 0
     records = []
     for (kind, peak, rate), future, label in zip(points, futures, PEAKS + [f"{h}ms" for h in HALVES_MS]):

@@ -380,3 +380,39 @@ VE_N sat at 2.83 V, below the 2.86 to 3.06 V sweep, and VE_P at 1.90 V, above th
 round its replica (2.6 to 3.2 V and 1.5 to 2.1 V) at the same 0.4 mV/us, and the offsets
 read 0.06 to 2.4 mV at those corners, within the 5 mV budget (``make corner-crossings``,
 schematic, recorded in ``doc/corner_crossing_runs.txt``).
+
+Model: the tracking law did not place the trigger
+--------------------------------------------------
+
+The hand model of the hold loop (lag u* = sqrt(nVt r / w_u), the kick firing where the lag
+reaches V_th) leaves a lag of V_th - u* at each trigger, within 2 mV for thresholds of 3 to
+6 mV and u* of about 4 mV (a hand calculation), while the
+hold core at tt fired the backward kick 4.7 mV of ramp ahead of its crossing and the forward
+one 0.6 mV after it (``signoff sim signoff/channel.toml model --corner tt``, extracted core).
+A model on that law would have read the gap about 4 mV off. The model now takes the trigger's position, the
+kick's threshold, VG's travel and the comparator's delay from a run of the hold core at the
+channel's own ramp rate and wire (``benches/model_run.py``), and composes the gap from them
+with the ramp's rates, its voltage coefficient and its turn levels from the ramp blocks.
+
+Model: the core's fast turn fired the kick early
+------------------------------------------------
+
+The core bench sweeps the stretch around the top turn at 3000 V/s. At the ramp's own rate at
+ss_cold (71 V/s) that stretch also ran down from 3.4 V to 3.15 V, the kick fired there, 12 ms
+before the backward crossing, and the crossing gave no XFLAG edge (``signoff sim
+signoff/channel.toml model --corner ss_cold``). The model's core run now sweeps the whole
+triangle at the ramp's own rate (``turn_rate`` of the core bench's cases), with its turn at
+the top of the window.
+
+Model: CH 50 us after the turn moved the threshold
+--------------------------------------------------
+
+With CH switched 50 us after each turn, as in the core bench, the kick's sampled rest at
+ss_cold gave a threshold of 0.55 mV at the backward crossing, fired the kick 0.53 ms (18.6 mV)
+early, and the model read the gap 8.8 mV below the transistor channel. The same run with CH
+1 us or 300 us after the turn gave 2.6 mV and a trigger 5.7 to 6.0 mV early (runs of
+``model_run.crossing_parameters`` by hand on the netlist of the failed run). In the channel
+CH follows the window comparator and the latch within a few us, so the model's core run
+switches CH 1 us after each turn. The model then agrees with the transistors within 1.2 mV at
+tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml model --corner CORNER``). Why a
+50 us delay in particular moves the sampled rest so far was not found.

@@ -103,7 +103,8 @@ a case is the same fault as an R or S finding, its row names that finding.
      - minor
      - TEST through a fifth level shifter; the logic reports nothing until three CH edges
        after reset or a TEST change (S3).
-     - The logic is not built yet (``signoff/pending``).
+     - Row logic_bench: cases ``logic_reset_at_power_up``, ``logic_test_toggled`` and
+       ``logic_overranged_half`` in ``tests/cases/``, run by ``benches/logic_run.py``.
    * - M8
      - The CI estimate was low.
      - minor
@@ -191,7 +192,10 @@ a case is the same fault as an R or S finding, its row names that finding.
        whose halves differ by more than 25 %, gap_valid only with exactly the expected
        crossings, clear fault flags and no overrange, edge registers loaded from the
        settled synchronisers at reset.
-     - The logic is not built yet; its bench cases stand in ``signoff/pending``.
+     - Row logic_bench: cases ``logic_reset_at_power_up`` (power-up half never reported),
+       ``logic_unequal_halves`` (25 % rule), ``logic_open_wire``, ``logic_weak_2n``,
+       ``logic_no_crossing_half``, ``logic_chattering_flag`` and ``logic_reset_ch_high``,
+       each made by the channel model (``scripts/make_cases.py``); row logic_reset.
    * - D1
      - The kick's armed state, held as charge on 0.2 pF, leaked away before the crossing:
        220 pA of off-state drain leakage at ff_hot flipped it within 1 ms of each CH edge,

@@ -236,8 +236,13 @@ def rounded_codes(period, clock_hz=CLOCK_HZ):
 
     The clock is not locked to the ramp, so each edge lands at its own fraction of a count.
     """
-    moments = (period.rise.time, period.flag_rise.time, period.fall.time,
-               period.flag_fall.time, period.next_rise.time)
+    return codes_for_moments((period.rise.time, period.flag_rise.time, period.fall.time,
+                              period.flag_fall.time, period.next_rise.time), clock_hz)
+
+
+def codes_for_moments(moments, clock_hz=CLOCK_HZ):
+    """Gap codes for the 32 roundings of the five edge times (CH rise, XFLAG rise, CH fall,
+    XFLAG fall, CH rise)."""
     choices = []
     for moment in moments:
         if not math.isfinite(moment) or moment < 0:

@@ -4,7 +4,7 @@ import json
 import math
 from dataclasses import dataclass, fields
 
-from readout.measure import CLOCK_HZ, VSPAN_MV, MeasureError, gap_code
+from readout.measure import CLOCK_HZ, VSPAN_MV, MeasureError, codes_for_moments, gap_code
 
 VREF = 2.5
 # Shape of the wire's loop, as in the wire's Verilog-A model: 2 w tanh(1.2 / w) = 1
@@ -187,16 +187,11 @@ def gap_at_phase(times, phase, clock_hz=CLOCK_HZ):
 
 
 def rounded_gaps(times, clock_hz=CLOCK_HZ):
-    """Gap codes for the 32 ways of rounding each edge's count down or up."""
-    choices = [sorted({math.floor(moment * clock_hz), math.ceil(moment * clock_hz)})
-               for moment in times.moments(start=0.5 / clock_hz)]
-    codes = []
-    for mask in range(32):
-        start, flag_rise, middle, flag_fall, end = (
-            options[(mask >> index) & 1] if len(options) == 2 else options[0]
-            for index, options in enumerate(choices))
-        codes.append(gap_code(flag_rise - start, middle - start, flag_fall - middle, end - middle))
-    return codes
+    """Gap codes for the 32 ways of rounding each edge's count down or up.
+
+    The period starts half a count after a clock edge, so that every edge has two roundings.
+    """
+    return codes_for_moments(times.moments(start=0.5 / clock_hz), clock_hz)
 
 
 # Fault verdicts at the turns

@@ -15,25 +15,20 @@ sys.path.insert(0, str(ROOT))
 
 from readout.measure import read_table, strip_vectors  # noqa: E402
 
-SUMMARY = re.compile(r"^model_sweep (\S+): (.*)$")
+FIGURE = re.compile(r"^(\w+): (\w+) = (\S+)$")
 PEAKS = {"100n": 0.1, "200n": 0.2, "500n": 0.5, "1u": 1.0, "2u": 2.0, "5u": 5.0, "10u": 10.0}
 HALVES = {"5ms": 5, "10ms": 10, "20ms": 20, "30ms": 30, "40ms": 40}
 
 
 def read_sweep(path):
-    """Figures of each corner from the summary lines of make model-sweep."""
+    """Figures of each corner from the record of make model-sweep."""
     corners = {}
     for line in Path(path).read_text().splitlines():
-        match = SUMMARY.match(line.strip())
-        if not match:
-            continue
-        figures = {}
-        for item in match.group(2).split(", "):
-            name, _, value = item.partition("=")
-            figures[name] = float(value)
-        corners[match.group(1)] = figures
+        match = FIGURE.match(line.strip())
+        if match:
+            corners.setdefault(match.group(1), {})[match.group(2)] = float(match.group(3))
     if not corners:
-        raise SystemExit(f"plot_datasheet: no model_sweep summary line in {path}")
+        raise SystemExit(f"plot_datasheet: no figure line in {path}")
     return corners
 
 

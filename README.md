@@ -11,7 +11,9 @@ clock and computes
 
     gap = 1800 mV * (t_f / T_up + t_b / T_dn - 1)
 
-so the capacitor value, the ramp current and the slope asymmetry cancel. Every analog block
+so the capacitor value, the ramp current and the slope asymmetry cancel. The datasheet
+(`doc/datasheet.md`) is the user guide: pins, operating conditions, results, the logic's
+ports and timing, and the main curves. Every analog block
 is a hand-written transistor-level subcircuit under `circuits/`. The core (follower pair,
 hold OTA with a common-centroid input pair, crossing comparator) is drawn in Magic by
 `layout/core.tcl` from the kit's device generators, and every channel bench simulates its
@@ -112,7 +114,8 @@ crossings of the supply, temperature and passive ranges (`doc/corner_crossing_ru
 ## Setup
 
 You need the tools of this machine's image: ngspice 45, OpenVAF, Magic, Netgen, KLayout,
-Python 3 with pytest, and `signoff`, the project's sign-off command. The sky130A PDK must sit
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with
+pytest (and matplotlib for `make plots`), and `signoff`, the project's sign-off command. The sky130A PDK must sit
 under `$PDK_ROOT`, and every deck and script takes it from there.
 
     make         # compile the nanowire model, draw the core and run the channel with the 1 uA wire at tt
@@ -134,6 +137,10 @@ Other targets:
 | `make jitter` | the XFLAG timing jitter estimated from `.noise`, recorded in `doc/jitter_runs.txt` |
 | `make f1` | the hold loop at 3, 10 and 30 nA of follower current and VG settling with a 2 nA wire, recorded in `doc/f1_runs.txt` |
 | `make CORNER=ss_cold` | the 1 uA channel run at another corner |
+| `make model-parameters` | the model's parameters at tt from the block simulations, into `tests/cases/model_parameters_tt.json` |
+| `make cases` | the logic bench cases in `tests/cases/logic_*.txt`, made by the channel model from those parameters |
+| `make model-sweep` | the gap on the model against the wire's peak and the ramp half at every corner, recorded in `doc/model_sweep_runs.txt` |
+| `make plots` | the datasheet's curves from the recorded runs |
 
 ## Layout of the repository
 
@@ -144,7 +151,13 @@ Other targets:
 | `models/nanowire.va` | Verilog-A bench model of the wire: crossings at +/-300 mV, slope ipk / 0.5 V at each crossing, 5 pF |
 | `benches/` | sign-off decks, their post scripts, and the block testbenches (`*_tb.sp`) |
 | `readout/measure.py` | edge timing on the 102.4 kHz grid and the gap arithmetic |
+| `readout/model.py` | the channel model: ramp, wire, crossing shifts and the gap at any clock phase |
+| `readout/logic.py` | the readout logic's rules as a reference for the logic bench |
+| `rtl/` | the readout logic in SystemVerilog (`files.txt` lists the files in compile order) |
+| `flow/` | the OpenROAD flow configuration and constraints of the logic |
+| `scripts/make_cases.py` | makes the logic bench cases from the channel model |
+| `scripts/plot_datasheet.py` | makes the datasheet's plots |
 | `scripts/run_bench.py` | runs block testbenches at a named corner with the kit under `$PDK_ROOT` |
 | `signoff/` | the channel and core configurations, the locked limits and the pending list |
-| `doc/` | design review table, design notes, recorded runs and the core's picture |
-| `tests/` | unit tests, their inputs in `tests/cases/`, planted bugs in `tests/bugs/` and planted design faults in `tests/faults/` |
+| `doc/` | datasheet, design review table, design notes, recorded runs and plots |
+| `tests/` | unit tests, the logic testbenches (`logic_tb.sv`, `logic_reset_tb.sv`), their inputs in `tests/cases/`, planted bugs in `tests/bugs/` and planted design faults in `tests/faults/` |

@@ -1,0 +1,184 @@
+# Voltage-gap readout channel
+
+The channel reads the voltage gap of one memristive silicon-nanowire biosensor. You connect
+the wire between SENS_P and SENS_N. The channel holds SENS_P at VREF (2.5 V) and sweeps SENS_N
+with a triangular ramp between VLO (1.6 V) and VHI (3.4 V), so the wire sees -0.9 V to +0.9 V
+and back in halves of about 22 ms. The wire current reverses once on the way up (the forward
+crossing) and once on the way down (the backward crossing). The channel raises XFLAG at the
+forward crossing and drops it at the backward one, and CH tells which half is running. The
+readout logic times these edges on a 102.4 kHz clock and reports
+
+    gap = 1800 mV * (t_f / T_up + t_b / T_dn - 1)
+
+as a signed code in mV, where t_f and t_b are the crossing times counted from the start of
+their half and T_up and T_dn the half lengths. The ramp current, the capacitor and the
+difference between the rising and the falling rate cancel in this ratio. A wire with
+crossings at +300 mV and -300 mV reads 600 mV.
+
+The analog part uses the SKY130 5 V devices, the MIM capacitor and the high-resistance poly
+resistor. The logic is synthesisable SystemVerilog for the sky130hd standard cells.
+
+## Block diagram
+
+```
+ VREF ─►┌──────────────┐ VG ┌───────────────┐                     ┌──────────┐
+        │ hold_ota     ├───►│ hold_pair     │─SENS_P──┐           │          │ ch
+ SENS_P►│ crossing_kick│    └───────────────┘         │           │ level_   │ xflag
+        │              │◄─ CH (arm)                   │ nanowire  │ shift x5 ├─► readout_logic
+        └──────────────┘                              │           │ (VDDL)   │ fault_n, fault_p
+        VG ─► cross_comp ──► XFLAG ───────────────────┼──────────►│          │ test_l
+        VG ─► fault_comp (replicas at 7 nA) ─► levels, sampled at each turn  └──────────┘
+ TEST ─► test_switch (1 MOhm, force and sense switches) ──────────────┤ SENS_N
+ IBIAS ─► bias ─► ramp_source (50 pF MIM) ─► ramp_buffer (class AB) ──┘
+                    ▲ CH        │
+                    └ ramp_latch ◄── window_comp x2 (VLO, VHI)
+```
+
+The hold OTA drives the common gate VG of a complementary source-follower pair whose sources
+are SENS_P. Near each crossing both followers starve, and the crossing kick carries VG across
+the dead zone between them in a few microseconds, once per half. The crossing comparator
+turns VG into XFLAG = (VG < VREF). Two fault comparators compare VG with replicas of the
+followers at 7 nA and tell the logic when the wire carries too little current. In test mode
+a 1 MOhm resistor replaces the wire and the ramp runs four times faster.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 4.5 to 5.5 V | analog supply and ground |
+| vddl | supply | 1.6 to 1.95 V | supply of the output level shifters |
+| vref | input | 2.5 V | hold level of SENS_P |
+| vlo, vhi | input | 1.6 V, 3.4 V | window thresholds of the ramp |
+| ibias | input | 1 uA into the pin | bias current |
+| test | input | 5 V logic | test mode, high to connect the test resistor |
+| sens_p, sens_n | analog | 1.6 to 3.4 V | nanowire terminals |
+| ch | output | VDDL logic | high during the rising half |
+| xflag | output | VDDL logic | crossing flag |
+| fault_n, fault_p | output | VDDL logic | high while the NMOS or PMOS follower carries less than 7 nA |
+| test_l | output | VDDL logic | test mode, as seen by the logic |
+
+Drive vref, vlo and vhi from a reference of 1 kOhm or less. The benches drive them through
+1 kOhm and feed IBIAS from a source of 10 GOhm.
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 4.5 | 5.0 | 5.5 | V |
+| vddl | 1.6 | 1.8 | 1.95 | V |
+| Temperature | 0 | 27 | 70 | C |
+| IBIAS | | 1 | | uA |
+| Wire peak current | 0.1 | | 10 | uA |
+| Wire capacitance | | 5 | | pF |
+| Logic clock | | 102.4 | | kHz |
+
+The sign-off corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives high) and ff_hot
+(ff, 5.5 V, 70 C, passives low).
+
+## Results
+
+RESULTS_TABLE
+
+## Readout logic
+
+The logic (`rtl/readout_logic.sv`, files in `rtl/files.txt`) takes the five level-shifter
+outputs through two-flop synchronisers on its clock and never drives the analog part.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | 102.4 kHz clock |
+| rst_n | input | 1 | reset, active low, asserted asynchronously and released on the clock |
+| ch, xflag, fault_n, fault_p, test_l | input | 1 each | channel outputs, asynchronous to clk |
+| gap_mv | output | 12, signed | gap of the last reported period, mV, saturated to -2048 to 2047 |
+| gap_valid | output | 1 | the reported period is valid (see below) |
+| crossings_up, crossings_down | output | 4 each | XFLAG rises in the rising half and falls in the falling half, saturated at 15 |
+| spread_up_mv, spread_down_mv | output | 12 each | first-to-last crossing spread in each half, mV of ramp |
+| no_current_n, no_current_p | output | 1 each | fault_n at the bottom turn and fault_p at the top turn of the period |
+| overrange | output | 1 | the last completed half exceeded 4095 counts |
+
+A period runs from a CH rise through the CH fall to the next CH rise. The logic computes the
+gap in integer arithmetic, rounded half away from zero, with a sequential divider that takes
+117 clock cycles after the closing rise. All result registers then change together, and they
+hold until the next period is reported. Read them at any time more than 1.2 ms after a CH rise
+(two synchroniser cycles, two for the fault levels and 117 for the divider, at 9.77 us each).
+
+The logic samples fault_n two clock cycles after it sees the closing CH rise and fault_p two
+cycles after the CH fall, 19.5 to 29.3 us after the turn, where the fault comparators have
+settled.
+
+gap_valid is high only when every condition holds:
+
+- the rising half held exactly one XFLAG rise and the falling half exactly one XFLAG fall;
+- no_current_n and no_current_p are both low;
+- neither half exceeded 4095 counts (40 ms);
+- the two halves differ by no more than 25 % of the shorter one.
+
+After reset, and after every change of TEST, the logic reports nothing until the period's
+opening CH rise is at least the third CH edge seen since then. The first reported period
+therefore starts at a turn that a whole half led to. This keeps out the first half after
+power-up, which runs from 0 V to VHI (about 38 ms), and the fragment of a half that was
+running when reset was released. A level of CH that is already present when reset is released
+is no edge. A half with no crossing keeps no crossing time of an earlier half. An open wire
+makes XFLAG follow CH within about 40 us and reads about -1800 mV, which is never valid
+because both fault flags are set.
+
+The flow script (`benches/flow_run.py`) takes the logic through the stock OpenROAD flow on
+sky130hd with the slow and fast library corners and a 5 % derate. It places about 3,800 cells
+(412 flops) on a 40 % utilised core, routes them without a violation and closes timing with
+7810 ns of setup slack and 0.13 ns of hold slack at the fast corner
+(`signoff sim signoff/channel.toml flow`).
+
+## Main curves
+
+The curves below come from the channel model (`readout/model.py`), whose parameters come from
+block simulations at each corner, the ramp blocks as schematics and the hold core extracted
+from its layout. At each point the model takes the kick's trigger and travel from a run of the
+hold core at that wire and sweep rate. The model agrees with the transistor channel within
+1.2 mV at tt, ss_cold and ff_hot on the 100 nA wire (row model_agreement).
+Each curve shows the unquantised gap error of a 600 mV wire and the worst code over the 32
+ways of rounding the five edge counts. They were made by `make model-sweep`, recorded in
+`doc/model_sweep_runs.txt`, and plotted by `make plots` (`scripts/plot_datasheet.py`).
+
+![Gap error against the wire's peak current](gap_vs_peak.png)
+
+![Gap error against the ramp half](gap_vs_half.png)
+
+Over wires of 100 nA to 10 uA at the channel's own ramp rate, the unquantised gap error of a
+600 mV wire lies between -6.2 and -3.0 mV and the worst code between -9 and -5 mV at the three
+corners. The sweep rate matters more. The kick's threshold is fixed in mV, so a faster ramp
+reaches it earlier in time and the crossings are read early: with the 1 uA wire the
+unquantised error is -51 to -43 mV at 5 ms halves, -21 to -16 mV at 10 ms, -6.7 to -3.7 mV at
+20 ms and -2.5 to -0.2 mV at 30 ms. At 40 ms a half holds 4096 counts and overranges, so that
+point is not plotted. Keep IBIAS at 1 uA, which gives halves of 18 to 28 ms over the corners.
+
+One ramp period of the transistor channel with the 100 nA wire at tt, from the transistor run
+of `signoff sim signoff/channel.toml model --corner tt` (hold core extracted, other blocks
+schematic):
+
+![One ramp period](ramp_period.png)
+
+The drawn hold core (hold_pair, cross_comp and hold_ota with its 7 pF MIM capacitor), from
+`make layout-plot`:
+
+![Drawn core](core_layout.png)
+
+## Test mode
+
+Drive TEST high to connect the 1 MOhm resistor between SENS_P and the ramp buffer. The SENS_N
+pad then floats, the ramp runs on four times its current (halves of about 5.5 ms) and the kick
+current rises fourfold. A resistor has no hysteresis, so a working channel reads a gap of
+0 mV, within +/-15 mV. The logic restarts its count of CH edges when TEST changes, so the
+first test-mode result comes after three CH edges.
+
+## Model
+
+`readout/model.py` describes one ramp period by its equations. The ramp runs at
+rate (1 + slope (v - VREF)) on each side, between turn levels that include the window
+comparators' offsets and overshoot. Each crossing is read where SENS_N has passed the wire's
+crossing by the kick's trigger position plus the ramp's travel during VG's travel and the
+comparator's delay. The wire follows the same pinched loop as `models/nanowire.va`, and the
+fault verdicts compare the follower current at each turn, displacement current included, with
+7 nA. The edge times go through the logic's own integer arithmetic at any clock phase.
+`benches/model_run.py` runs the block simulations that give the parameters at each corner,
+writes them to `model_parameters.json` in its run folder, and compares the model's gap with a
+transistor run of the whole channel.
