@@ -80,11 +80,11 @@ jitter: $(OSDI)
 
 # Model parameters at the typical corner, which the logic bench cases are made from
 model-parameters: $(OSDI) $(LAYOUTS)
-	signoff sim signoff/channel.toml model_blocks --corner tt --samples 0 --out build/work/model_parameters
+	signoff sim signoff/channel.toml model --corner tt --samples 0 --out build/work/model_parameters
 	$(PYTHON) -c "import json, sys; data = json.load(open(sys.argv[1])); \
-	  data['generated'] += ' (make model-parameters: signoff sim signoff/channel.toml model_blocks --corner tt; hold core extracted, other blocks schematic)'; \
+	  data['generated'] += ' (make model-parameters: signoff sim signoff/channel.toml model --corner tt; hold core extracted, other blocks schematic)'; \
 	  json.dump(data, open(sys.argv[2], 'w'), indent=2)" \
-	  build/work/model_parameters/spec/model_blocks/tt/model_parameters.json tests/cases/model_parameters_tt.json
+	  build/work/model_parameters/spec/model/tt/model_parameters.json tests/cases/model_parameters_tt.json
 
 # Logic bench cases from the channel model
 cases:

@@ -62,14 +62,14 @@ cload_ch ch 0 50f
 .ic v(vcap)=1.62 v(xlatch.q)=0
 .option method=gear
 .save v(ch) v(vcap)
-.tran 10u 80m 0 5u
+.tran 10u 120m 0 5u
 
 .control
 set wr_singlescale
 set wr_vecnames
 * Stop at the CH rise that closes the period, or in the next rising half when that rise
-* came before 45 ms; either way the period is whole, even with a 40 ms half.
-stop when time > 45m when v(ch) > 2
+* came before 60 ms; either way the period is whole, even with a rising half of 55 ms.
+stop when time > 60m when v(ch) > 2
 run
 wrdata ramp.dat v(ch) v(vcap)
 .endc
@@ -194,7 +194,8 @@ def transistor_gap(table):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--no-channel", action="store_true", help="block simulations and model only")
+    parser.add_argument("--ramp-only", action="store_true",
+                        help="the ramp blocks and the model's halves only")
     args = parser.parse_args()
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if variable not in os.environ:
@@ -203,7 +204,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "model"))
 
     # Start the transistor channel beside the block simulations
-    channel = None if args.no_channel else start(folder / "channel", "channel", channel_deck())
+    channel = None if args.ramp_only else start(folder / "channel", "channel", channel_deck())
     try:
         print("model_run: ramp blocks", flush=True)
         ramp = start(folder / "ramp", "ramp", ramp_deck())
@@ -212,6 +213,10 @@ def main():
         ramp_model = Ramp(**ramp_values)
         figure("t_up_ms", ramp_model.half_up * 1e3)
         figure("t_dn_ms", ramp_model.half_down * 1e3)
+        if args.ramp_only:
+            for key, value in ramp_values.items():
+                figure(f"ramp_{key}", value)
+            return 0
         rate = (ramp_values["rate_up"] + ramp_values["rate_down"]) / 2
         print(f"model_run: hold core at {rate:.2f} V/s", flush=True)
         values = {"ramp": ramp_values, **crossing_parameters(folder / "core", rate)}

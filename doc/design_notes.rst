@@ -416,3 +416,15 @@ CH follows the window comparator and the latch within a few us, so the model's c
 switches CH 1 us after each turn. The model then agrees with the transistors within 1.2 mV at
 tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml model --corner CORNER``). Why a
 50 us delay in particular moves the sampled rest so far was not found.
+
+Planted ramp fault gave no value at ss_cold
+-------------------------------------------
+
+The first clean-clone run with the planted fault ``ramp_copy_net`` found nothing caught: at
+ss_cold the faulted rising half lasts about 48 ms, the ramp deck of ``benches/model_run.py``
+stopped at 45 ms in the middle of it, and the bench gave no value instead of a missed row.
+The deck now runs to 120 ms and stops at the first CH rise after 60 ms, which keeps the period
+whole for rising halves of up to about 55 ms. The patched copy then reads 41.6, 47.8 and
+35.1 ms at tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml model_blocks``), each
+a miss of the row model_half_up. The same run took 30.3 minutes, so ``model_blocks`` now runs
+the ramp blocks alone, which are all that its rows need.

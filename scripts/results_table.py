@@ -25,7 +25,7 @@ def source(figure):
     if bench.startswith("model"):
         return "model"
     if bench == "logic":
-        return "logic bench (Icarus)"
+        return "logic (Icarus)"
     if bench == "flow":
         return "OpenROAD flow"
     return "transistors"
@@ -66,7 +66,7 @@ def main():
         readings = values[name]
         numbers = [value for _, value in readings]
         typical = next((value for where, value in readings if where == "tt"), None)
-        samples = " (mismatch samples)" if row.get("samples") else ""
+        samples = " (mismatch samples)" if row.get("samples") and "mismatch" not in row["about"] else ""
         print(f"| {row['about']}{samples} | {limit(row)} | {min(numbers):.4g} | "
               f"{'' if typical is None else f'{typical:.4g}'} | {max(numbers):.4g} | {row['unit']} | "
               f"{source(row['figure'])} |")
