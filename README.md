@@ -40,14 +40,16 @@ drawn. `make layout-plot` makes it from the layouts under `build/layout/`.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 35860c9, empty HOME,
+Every figure below comes from one clean-clone run of `.ci/run` (commit 95a4451, empty HOME,
 no other simulation on the machine), whose `signoff run signoff/channel.toml` simulated the
 core extracted from its layout and every other block as its schematic, at tt (5.0 V, 27 C),
 ss_cold (ss, 4.5 V, 0 C, passives high) and ff_hot (ff, 5.5 V, 70 C, passives low). Worst is
 the value farthest from the limit, with the corner or sample where it was read, and least and
 greatest span all corners and samples. Every gap figure is the worst code over the 32 ways of
 rounding the five edge counts. The Status column is signoff's own wording, which says
-schematic because every block but the core is simulated as its schematic.
+schematic because every block but the core is simulated as its schematic. The model rows
+compare the channel model with a transistor run of the whole channel, and the logic rows come
+from the Icarus bench and the OpenROAD flow, which simulate no transistor corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,12 +72,12 @@ schematic because every block but the core is simulated as its schematic.
 | ramp turnarounds after power-up with the capacitor discharged | at least 2 | 2 | turnarounds | ss_cold | 2 | 4 | met on the schematic |
 | gap read in test mode | at least -15, at most 15 | 9 | mV | ff_hot | 6 | 9 | met on the schematic |
 | supply current without the sensor's, typical | at most 120 | 44.475 | uA | tt | 44.475 | 44.475 | met on the schematic |
-| model gap minus transistor gap, 100 nA sensor | at least -5, at most 5 |  | mV |  |  |  | not measured |
-| logic bench failures against the model | at most 0 |  | failures |  |  |  | not measured |
-| unknown output bits after reset | at most 0 |  | bits |  |  |  | not measured |
-| worst setup slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| violations after detailed routing | at most 0 |  | violations |  |  |  | not measured |
+| model gap minus transistor gap, 100 nA sensor | at least -5, at most 5 | -1.1691 | mV | ff_hot | -1.1691 | -0.76714 | met on the schematic |
+| logic bench failures against the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| unknown output bits after reset | at most 0 | 0 | bits | tt | 0 | 0 | met |
+| worst setup slack, slow and fast corners | at least 0 | 7810.3 | ns | tt | 7810.3 | 7810.3 | met |
+| worst hold slack, slow and fast corners | at least 0 | 0.134 | ns | tt | 0.134 | 0.134 | met |
+| violations after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | CH edges at each ramp turn, 100 nA wire | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
 | CH edges at each ramp turn, 10 uA wire | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
 | CH edges at each ramp turn after power-up | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
@@ -87,6 +89,8 @@ schematic because every block but the core is simulated as its schematic.
 | spread of the unquantised gap over the mismatch samples | at most 3.3 | 2.0446 | mV | tt, sigma of 10 samples | 2.0446 | 2.0446 | met on the schematic (stretch) |
 | rising half, mismatch samples | at least 18, at most 28 | 21.179 | ms | tt sample 2 | 21.179 | 22.469 | met on the schematic |
 | falling half, mismatch samples | at least 18, at most 28 | 21.281 | ms | tt sample 2 | 21.281 | 22.569 | met on the schematic |
+| rising half of the model, from the ramp blocks | at least 18, at most 28 | 18.619 | ms | ff_hot | 18.619 | 25.224 | met on the schematic |
+| falling half of the model, from the ramp blocks | at least 18, at most 28 | 18.47 | ms | ff_hot | 18.47 | 25.386 | met on the schematic |
 | largest number of kick pulses at one crossing, 100 nA and 10 uA wires and test resistor | at most 1 | 1 | pulses per crossing | tt | 1 | 1 | met on the schematic |
 | smallest number of kick pulses at one crossing | at least 1 | 1 | pulses per crossing | tt | 1 | 1 | met on the schematic |
 | largest number of kick pulses at one crossing, 10 uA wire and test resistor, mismatch samples | at most 1 | 1 | pulses per crossing | tt sample 1 | 1 | 1 | met on the schematic |
@@ -96,20 +100,23 @@ schematic because every block but the core is simulated as its schematic.
 | XFLAG edges through both crossings, test resistor at 360 V/s | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
 | XFLAG edges after VG starts on the wrong side of the dead zone | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
 
-The rows not measured are the model's and the logic's, which are not built yet; they stand in
-`signoff/pending`. In the fault bench, mismatch sample 21 found no operating point from the
-node set on VG in its top-turn run with the 2 nA wire and was repeated with VG held for the
-operating point; every sample holds both verdicts. signoff notes that loop_ac's operating
-point comes from a transient (the bench's 1 ms one), and the bench fails whenever SENS_P ends
-more than 5 mV off VREF. The planted kick fault (an unarmed kick) is caught. The run took
-25.6 minutes on 8 cores, and `signoff run signoff/core.toml` in it ended SIGNOFF PASS: DRC in
-Magic and KLayout, LVS, capacitance extraction, one row on each drawn cell at the three
-corners, and the planted layout fault caught.
+That run ended SIGNOFF PASS for `signoff/channel.toml`, with every row met and
+`signoff/pending` empty. Its three planted faults were caught: the unarmed kick
+(core_kick_at_least_once), the p-side ramp copy units on a mistyped net (model_half_up) and
+the swapped half lengths in the logic's gap arithmetic (logic_bench). `signoff run
+signoff/core.toml` in it ended SIGNOFF PASS: DRC in Magic and KLayout, LVS, capacitance
+extraction, one row on each drawn cell at the three corners, and the planted layout fault
+caught. The run took 25.9 minutes on 8 cores. In the fault bench, mismatch samples whose
+operating point fails from the node set on VG are repeated with VG held for the operating
+point, and signoff notes that loop_ac's operating point comes from the bench's 1 ms transient.
 
-Outside CI (schematics, except the extracted core in the last run of `make corner-crossings`),
-`make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30 samples at ss_cold, `make jitter`
-estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp at the trigger and under 0.001 mV at the comparator, and `make corner-crossings` runs the block benches at the
-crossings of the supply, temperature and passive ranges (`doc/corner_crossing_runs.txt`).
+Outside CI (schematics, except the extracted core in the last run of `make corner-crossings`
+and in `make model-sweep`), `make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30
+samples at ss_cold, `make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp
+at the trigger and under 0.001 mV at the comparator, `make corner-crossings` runs the block
+benches at the crossings of the supply, temperature and passive ranges
+(`doc/corner_crossing_runs.txt`), and `make model-sweep` runs the model over the wire's peak
+and the ramp half (`doc/model_sweep_runs.txt`, plotted in the datasheet).
 
 ## Setup
 

@@ -77,7 +77,62 @@ The sign-off corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives hig
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one clean-clone run of `.ci/run` (commit 95a4451), whose
+`signoff run signoff/channel.toml` simulated the hold core extracted from its layout and every
+other block as its schematic at tt, ss_cold and ff_hot. Min and max span the corners and,
+where a row says so, the mismatch samples at tt. Typ is the tt value where the row has one.
+Transistors means the channel or its blocks in ngspice. Model means the channel model of
+`readout/model.py`, with its parameters from block simulations at the same corner. Every gap
+error is the worst code over the 32 ways of rounding the five edge counts. The table was made
+by `python3 scripts/results_table.py build/signoff/channel/spec/values.csv` from that run.
+
+| Quantity | Limit | Min | Typ (tt) | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| gap error, 1 uA sensor, typical corner | >= -20, <= 20 | -3 | -3 | -3 | mV | transistors |
+| gap error, 1 uA sensor | >= -20, <= 20 | -5 | -3 | -3 | mV | transistors |
+| gap error, 100 nA sensor | >= -20, <= 20 | -7 | -4 | -4 | mV | transistors |
+| gap error, 10 uA sensor | >= -20, <= 20 | -6 | -4 | -4 | mV | transistors |
+| gap error, 100 nA sensor (stretch) | >= -10, <= 10 | -7 | -4 | -4 | mV | transistors |
+| gap error, 10 uA sensor (stretch) | >= -10, <= 10 | -6 | -4 | -4 | mV | transistors |
+| crossing-flag edges per ramp period, 100 nA sensor | >= 2, <= 2 | 2 | 2 | 2 | edges per period | transistors |
+| crossing-flag edges per ramp period, 10 uA sensor | >= 2, <= 2 | 2 | 2 | 2 | edges per period | transistors |
+| rising half, deviation from the line through its ends | <= 0.1 | 0.0308 | 0.04004 | 0.05236 | % of span | transistors |
+| falling half, deviation from the line through its ends | <= 0.1 | 0.05485 | 0.06438 | 0.06438 | % of span | transistors |
+| 2 nA wire flagged at both ramp ends | >= 2, <= 2 | 2 | 2 | 2 | polarities | transistors |
+| 20 nA wire passed at both ramp ends | >= 2, <= 2 | 2 | 2 | 2 | polarities | transistors |
+| 2 nA wire flagged, mismatch samples | >= 2, <= 2 | 2 |  | 2 | polarities | transistors |
+| 20 nA wire passed, mismatch samples | >= 2, <= 2 | 2 |  | 2 | polarities | transistors |
+| regulation loop phase margin, 100 nA to 10 uA | >= 45 | 68.3 |  | 89.2 | deg | transistors |
+| ramp buffer phase margin, 100 nA to 10 uA | >= 45 | 78.42 |  | 83.04 | deg | transistors |
+| ramp turnarounds after power-up with the capacitor discharged | >= 2 | 2 | 3 | 4 | turnarounds | transistors |
+| gap read in test mode | >= -15, <= 15 | 6 | 8 | 9 | mV | transistors |
+| supply current without the sensor's, typical | <= 120 | 44.48 | 44.48 | 44.48 | uA | transistors |
+| model gap minus transistor gap, 100 nA sensor | >= -5, <= 5 | -1.169 | -0.9326 | -0.7671 | mV | model |
+| logic bench failures against the model | <= 0 | 0 | 0 | 0 | failures | logic (Icarus) |
+| unknown output bits after reset | <= 0 | 0 | 0 | 0 | bits | logic (Icarus) |
+| worst setup slack, slow and fast corners | >= 0 | 7810 | 7810 | 7810 | ns | OpenROAD flow |
+| worst hold slack, slow and fast corners | >= 0 | 0.134 | 0.134 | 0.134 | ns | OpenROAD flow |
+| violations after detailed routing | <= 0 | 0 | 0 | 0 | violations | OpenROAD flow |
+| CH edges at each ramp turn, 100 nA wire | <= 1 | 1 | 1 | 1 | edges per turn | transistors |
+| CH edges at each ramp turn, 10 uA wire | <= 1 | 1 | 1 | 1 | edges per turn | transistors |
+| CH edges at each ramp turn after power-up | <= 1 | 1 | 1 | 1 | edges per turn | transistors |
+| rising half | >= 18, <= 28 | 18.63 | 22.01 | 25.24 | ms | transistors |
+| falling half | >= 18, <= 28 | 18.48 | 21.93 | 25.4 | ms | transistors |
+| rising half in test mode | >= 4.5 | 4.673 | 5.52 | 6.326 | ms | transistors |
+| falling half in test mode | >= 4.5 | 4.635 | 5.499 | 6.367 | ms | transistors |
+| gap error, 100 nA wire, mismatch samples | >= -20, <= 20 | -8 |  | -2 | mV | transistors |
+| rising half, mismatch samples | >= 18, <= 28 | 21.18 |  | 22.47 | ms | transistors |
+| falling half, mismatch samples | >= 18, <= 28 | 21.28 |  | 22.57 | ms | transistors |
+| rising half of the model, from the ramp blocks | >= 18, <= 28 | 18.62 | 22 | 25.22 | ms | model |
+| falling half of the model, from the ramp blocks | >= 18, <= 28 | 18.47 | 21.92 | 25.39 | ms | model |
+| largest number of kick pulses at one crossing, 100 nA and 10 uA wires and test resistor | <= 1 | 1 | 1 | 1 | pulses per crossing | transistors |
+| smallest number of kick pulses at one crossing | >= 1 | 1 | 1 | 1 | pulses per crossing | transistors |
+| largest number of kick pulses at one crossing, 10 uA wire and test resistor, mismatch samples | <= 1 | 1 |  | 1 | pulses per crossing | transistors |
+| smallest number of kick pulses at one crossing, 10 uA wire and test resistor, mismatch samples | >= 1 | 1 |  | 1 | pulses per crossing | transistors |
+| XFLAG edges through both crossings, 100 nA wire | >= 2, <= 2 | 2 | 2 | 2 | edges | transistors |
+| XFLAG edges through both crossings, 10 uA wire | >= 2, <= 2 | 2 | 2 | 2 | edges | transistors |
+| XFLAG edges through both crossings, test resistor at 360 V/s | >= 2, <= 2 | 2 | 2 | 2 | edges | transistors |
+| XFLAG edges after VG starts on the wrong side of the dead zone | >= 2, <= 2 | 2 | 2 | 2 | edges | transistors |
 
 ## Readout logic
 
@@ -134,7 +189,7 @@ The curves below come from the channel model (`readout/model.py`), whose paramet
 block simulations at each corner, the ramp blocks as schematics and the hold core extracted
 from its layout. At each point the model takes the kick's trigger and travel from a run of the
 hold core at that wire and sweep rate. The model agrees with the transistor channel within
-1.2 mV at tt, ss_cold and ff_hot on the 100 nA wire (row model_agreement).
+1.2 mV at tt, ss_cold and ff_hot on the 100 nA wire (row model_agreement, run of commit 95a4451).
 Each curve shows the unquantised gap error of a 600 mV wire and the worst code over the 32
 ways of rounding the five edge counts. They were made by `make model-sweep`, recorded in
 `doc/model_sweep_runs.txt`, and plotted by `make plots` (`scripts/plot_datasheet.py`).
