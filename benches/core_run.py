@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from readout.measure import (MeasureError, crossings, figure, read_table, strip_vectors, value_at,
-                             write_spiceinit)
+from readout.measure import (MeasureError, crossings, figure, read_table, signoff_folder, strip_vectors,
+                             value_at, write_spiceinit)
 
 LEAD = 0.7e-3
 # The 100 nA case arms the kick as long before each crossing as the channel does (1.2 V of
@@ -288,11 +288,11 @@ def crossing(table, case, direction, start, end, t_ideal):
 
 
 def main():
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if variable not in os.environ:
-            print(f"core_run: {variable} is not set; run this through signoff", file=sys.stderr)
-            return 1
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "core"))
+    try:
+        folder = signoff_folder("core_run", ROOT / "build" / "runs" / "core")
+    except MeasureError as error:
+        print(error, file=sys.stderr)
+        return 1
 
     # Run only the cases named on the command line, if any
     chosen = [case for case in CASES if case.name in sys.argv[1:]] or CASES

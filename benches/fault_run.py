@@ -10,8 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from readout.measure import (MeasureError, column, crossings, figure, read_table, strip_vectors,  # noqa: E402
-                             value_at, write_spiceinit)
+from readout.measure import (MeasureError, column, crossings, figure, read_table, signoff_folder,  # noqa: E402
+                             strip_vectors, value_at, write_spiceinit)
 
 # Each run starts about 1 ms of ramp before one turn and stops just after its logic window.
 # The bottom turn gives FAULT_N's verdict, the top turn FAULT_P's.
@@ -212,11 +212,11 @@ def run(folder, name, peak, turn):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "fault"))
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if variable not in os.environ:
-            print(f"fault_run: {variable} is not set; run this through signoff", file=sys.stderr)
-            return 1
+    try:
+        folder = signoff_folder("fault_run", ROOT / "build" / "runs" / "fault")
+    except MeasureError as error:
+        print(error, file=sys.stderr)
+        return 1
 
     flagged_2n = passed_20n = 0
     margins = []

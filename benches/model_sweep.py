@@ -11,8 +11,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import model_run
-from readout.measure import CLOCK_HZ, MeasureError, figure, read_table, strip_vectors
-from readout.model import COUNT_LIMIT, exact_gap_mv, load_parameters, period_times, rounded_gaps
+from readout.measure import CLOCK_HZ, MeasureError, figure, read_table, signoff_folder, strip_vectors, worst
+from readout.logic import COUNT_LIMIT
+from readout.model import exact_gap_mv, load_parameters, period_times, rounded_gaps
 
 PEAKS = ["100n", "200n", "500n", "1u", "2u", "5u", "10u"]
 HALVES_MS = [5, 10, 20, 30, 40]
@@ -28,15 +29,15 @@ def judge(ramp, crossing):
     halves = (times.fall, times.next_rise - times.fall)
     over = any(half * CLOCK_HZ > COUNT_LIMIT for half in halves)
     errors = [code - TRUE_GAP_MV for code in rounded_gaps(times)]
-    return exact_gap_mv(times), max(errors, key=abs), over, halves
+    return exact_gap_mv(times), worst(errors), over, halves
 
 
 def main():
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if variable not in os.environ:
-            print(f"model_sweep: {variable} is not set; run this through signoff", file=sys.stderr)
-            return 1
-    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs" / "model_sweep"))
+    try:
+        folder = signoff_folder("model_sweep", ROOT / "build" / "runs" / "model_sweep")
+    except MeasureError as error:
+        print(error, file=sys.stderr)
+        return 1
 
     # Ramp of this corner
     try:

@@ -428,3 +428,20 @@ whole for rising halves of up to about 55 ms. The patched copy then reads 41.6, 
 35.1 ms at tt, ss_cold and ff_hot (``signoff sim signoff/channel.toml model_blocks``), each
 a miss of the row model_half_up. The same run took 30.3 minutes, so ``model_blocks`` now runs
 the ramp blocks alone, which are all that its rows need.
+
+Model: backward flag timed from the wrong edge
+----------------------------------------------
+
+The first run of the model bench at tt read the model's gap as -1210.8 mV against 596.8 mV on
+transistors (``signoff sim signoff/channel.toml model --corner tt``), because the model
+counted the XFLAG fall from the CH fall while its period times count every edge from the
+opening CH rise. The backward flag time now adds the rising half, and a known-answer test
+(``tests/test_model.py``, 600 mV from a symmetric ramp) covers it.
+
+Logic reference kept its results through a later reset
+------------------------------------------------------
+
+The logic's reference (``readout/logic.py``) recorded no update while reset was asserted, so
+a check taken during a second reset expected the old result, where the logic clears every
+output (found by a development case of the logic bench with reset asserted at 190 ms). The
+reference now records cleared outputs at every clock edge in reset.

@@ -1,7 +1,9 @@
 """Edge timing and gap arithmetic of the readout channel."""
 
 import math
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 CLOCK_HZ = 102400
 VSPAN_MV = 1800
@@ -82,6 +84,14 @@ def strip_vectors(table):
 def figure(name, value):
     """Print one figure the way the sign-off tool reads it."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def signoff_folder(tool, default):
+    """Run folder of a command bench; the bench needs the sign-off header and netlist."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        raise MeasureError(f"{tool}: {', '.join(missing)} not set; run this through signoff")
+    return Path(os.environ.get("SIGNOFF_DIR", default))
 
 
 def write_spiceinit(folder, osdi):

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from readout.logic import INPUTS, outputs_at, run
 from readout.measure import CLOCK_HZ
-from readout.model import FAULT_THRESHOLD, VREF, Wire, period_times, read_parameters
+from readout.model import FAULT_THRESHOLD, VREF, Wire, fault, period_times, read_parameters
 
 CLOCK_NS = 1e9 / CLOCK_HZ
 # An open wire carries only its displacement current, which reverses at each turn, and XFLAG
@@ -92,9 +92,7 @@ def add_period(timeline, parameters, period, start):
         flag_rise, flag_fall = start + times.flag_rise, start + times.flag_fall
 
     # Follower currents below the fault threshold, from the wire's loop
-    weak = period.open_wire or max(
-        abs(wire.current(ramp.bottom - VREF, -1, ramp.rate_down)),
-        abs(wire.current(ramp.top - VREF, 1, ramp.rate_up))) < FAULT_THRESHOLD
+    weak = period.open_wire or (fault(wire, ramp, "bottom") and fault(wire, ramp, "top"))
     timeline.set(start, ch=1, fault_n=int(weak), fault_p=1)
     if not weak:
         quiet_up = start + quiet_time(wire, ramp, True)

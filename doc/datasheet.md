@@ -174,8 +174,9 @@ therefore starts at a turn that a whole half led to. This keeps out the first ha
 power-up, which runs from 0 V to VHI (about 38 ms), and the fragment of a half that was
 running when reset was released. A level of CH that is already present when reset is released
 is no edge. A half with no crossing keeps no crossing time of an earlier half. An open wire
-makes XFLAG follow CH within about 40 us and reads about -1800 mV, which is never valid
-because both fault flags are set.
+carries only its displacement current, which reverses at each turn, so XFLAG follows CH
+soon after each turn and the gap reads about -1800 mV (the logic bench's open-wire case puts
+the flag 40 us after CH). That result is never valid, because both fault flags are set.
 
 The flow script (`benches/flow_run.py`) takes the logic through the stock OpenROAD flow on
 sky130hd with the slow and fast library corners and a 5 % derate. It places about 3,800 cells
