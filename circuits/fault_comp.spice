@@ -143,49 +143,4 @@ xmsdpnf vdd db_p dsn_p vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 
 xmidpn fault_p db_p vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmidpp fault_p db_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
-* Wire loads
-cw_ib_n ib_n vss 10f
-cw_ib_p ib_p vss 10f
-cw_mnsn_1 mnsn_1 vss 5f
-cw_mnsn_2 mnsn_2 vss 5f
-cw_mnsn_3 mnsn_3 vss 5f
-cw_mnsn_4 mnsn_4 vss 5f
-cw_mnsn_5 mnsn_5 vss 5f
-cw_mnsn_6 mnsn_6 vss 5f
-cw_mnsn_7 mnsn_7 vss 5f
-cw_mnsn_8 mnsn_8 vss 5f
-cw_mnsn_9 mnsn_9 vss 5f
-cw_mnsn_10 mnsn_10 vss 5f
-cw_mnsn_11 mnsn_11 vss 5f
-cw_pith pith vss 5f
-cw_dn dn vss 10f
-cw_ven ven vss 10f
-cw_mnsp_1 mnsp_1 vss 5f
-cw_mnsp_2 mnsp_2 vss 5f
-cw_mnsp_3 mnsp_3 vss 5f
-cw_mnsp_4 mnsp_4 vss 5f
-cw_mnsp_5 mnsp_5 vss 5f
-cw_mnsp_6 mnsp_6 vss 5f
-cw_mnsp_7 mnsp_7 vss 5f
-cw_mnsp_8 mnsp_8 vss 5f
-cw_mnsp_9 mnsp_9 vss 5f
-cw_mnsp_10 mnsp_10 vss 5f
-cw_mnsp_11 mnsp_11 vss 5f
-cw_dp dp vss 10f
-cw_vep vep vss 10f
-cw_pbp pbp vss 5f
-cw_tailn tailn vss 5f
-cw_an an vss 5f
-cw_o1n o1n vss 5f
-cw_o2n o2n vss 5f
-cw_tailp tailp vss 5f
-cw_ap ap vss 5f
-cw_o1p o1p vss 5f
-cw_o2p o2p vss 5f
-cw_dsp_n dsp_n vss 5f
-cw_db_n db_n vss 5f
-cw_dsn_n dsn_n vss 5f
-cw_dsp_p dsp_p vss 5f
-cw_db_p db_p vss 5f
-cw_dsn_p dsn_p vss 5f
 .ends fault_comp

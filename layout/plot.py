@@ -1,4 +1,4 @@
-"""Hold core layout plot."""
+"""Drawn hold side layout plot."""
 
 import os
 import sys
@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["hold_pair", "cross_comp", "hold_ota"]
+CELLS = ["hold_pair", "cross_comp", "hold_ota", "fault_comp"]
 
 
 def main():
