@@ -18,7 +18,8 @@ LEAD = 0.7e-3
 CHANNEL_LEAD = 1.2 / 90.0
 POST = 0.25e-3
 FAST_RATE = 3000.0
-SETTLE = 50e-6
+# CH follows each turn within about 1 us in the channel, so the bench switches it 1 us after.
+SETTLE = 1e-6
 
 
 @dataclass(frozen=True)
@@ -130,8 +131,30 @@ echo "hold_sens_p = $&v(sens_p)"
 """
 
 
+# Probes of the kick: its start state, the nodes that drive VG and the sampling window.
+# The netlist under test may hold the channel's kick or the lean candidate beside it.
+KICK_PROBES = {
+    "channel": {"start": "v(xkick.done_b)=0 v(xkick.run)=0 v(xkick.ready)=0 v(xkick.ka)=0",
+                "drive": ["xkick.run"], "window": "xkick.wbuf"},
+    "lean": {"start": "v(xkick.done_k)=0 v(xkick.run)=0",
+             "drive": ["xkick.dn", "xkick.up"], "window": "xkick.window"},
+}
+
+
+def kick_probes():
+    """The probe set of the kick in $SIGNOFF_NETLIST, told apart by the lean kick's done_k node."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    start = text.find(".subckt crossing_kick")
+    if start < 0:
+        raise MeasureError("the netlist holds no crossing_kick")
+    body = text[start:text.find(".ends", start)]
+    return KICK_PROBES["lean" if " done_k " in body else "channel"]
+
+
 def deck(case, vg, sens_p):
     points, ch_rise, ch_fall, _, _, t_stop = schedule(case)
+    probes = kick_probes()
+    saved = " ".join(f"v({node})" for node in probes["drive"] + [probes["window"]])
     ch = [(0, 0), (ch_rise, 0), (ch_rise + 20e-9, 1), (ch_fall, 1), (ch_fall + 20e-9, 0)]
     ch_wave = " ".join(f"{t:.9g} {{{level}*vdd}}" for t, level in ch)
     ch_b_wave = " ".join(f"{t:.9g} {{{1 - level}*vdd}}" for t, level in ch)
@@ -141,13 +164,14 @@ def deck(case, vg, sens_p):
     else:
         start = f".ic v(vg)={vg:.6f} v(sens_p)={sens_p:.6f} v(xcross.out)=0 v(xflag_b)=5"
     return front(f"Hold core crossings, {case.label}") + f"""
-* hold core with the fault comparators on vg, the loop first as in the hold deck so that
-* a mismatch sample draws the same values for it in both
+* hold core with the fault comparators on vg and their replicas on sens_p, as in the
+* channel, the loop first as in the hold deck so that a mismatch sample draws the same
+* values for it in both
 xota vdd 0 vref sens_p vg ib_ota isns hold_ota
 xpair vdd 0 vg sens_p hold_pair
 xkick vdd_kick 0 vref vg ch ch_b test_h test_hb ib_kick isns crossing_kick
 xcross vdd 0 vg vref ib_xcmp xflag xflag_b cross_comp
-xfault vdd 0 vref vg ib_fltn ib_fltp fault_n fault_p fault_comp
+xfault vdd 0 sens_p vg ib_fltn ib_fltp fault_n fault_p fault_comp
 cw_vg vg 0 15f
 cw_sens_p sens_p 0 20f
 cw_isns isns 0 5f
@@ -170,9 +194,9 @@ cpad_n sens_n 0 0.5p
 {sensor_lines(case)}
 
 {start}
-.ic v(xkick.done_b)=0 v(xkick.run)=0 v(xkick.ready)=0 v(xkick.ka)=0
+.ic {probes['start']}
 
-.save v(sens_n) v(sens_p) v(vref) v(vg) v(ch) v(xflag) v(xkick.run) v(xkick.wbuf) v(isns) i(vdd_kick)
+.save v(sens_n) v(sens_p) v(vref) v(vg) v(ch) v(xflag) {saved} v(isns) i(vdd_kick)
 .tran 0.1u {t_stop:.6g} 0 2u
 
 .control
@@ -180,10 +204,61 @@ set wr_singlescale
 set wr_vecnames
 run
 let idd_kick = -i(vdd_kick)
-wrdata core.dat v(sens_n) v(sens_p) v(vref) v(vg) v(ch) v(xflag) v(xkick.run) v(xkick.wbuf) v(isns) idd_kick
+wrdata core.dat v(sens_n) v(sens_p) v(vref) v(vg) v(ch) v(xflag) {saved} v(isns) idd_kick
 .endc
 .end
 """
+
+
+def trip_deck():
+    """The crossing comparator alone, VG swept slowly through VREF both ways."""
+    return front("Crossing comparator trip points") + """
+vvg vg_source 0 pwl(0 2.7 1m 2.3 2m 2.7)
+rvg vg_source vg 1k
+xcross vdd 0 vg vref ib_xcmp xflag xflag_b cross_comp
+cw_xflag xflag 0 20f
+vhalf half 0 {vdd/2}
+.save v(vg) v(xflag) v(half)
+.tran 2u 2m 0 2u
+
+.control
+run
+let half = v(half)[0]
+let t_rise = -1
+let t_fall = -1
+meas tran t_rise when v(xflag)=half rise=1 from=0 to=1m
+meas tran t_fall when v(xflag)=half fall=1 from=1m to=2m
+if t_rise < 0
+  echo "error: no XFLAG rise on the falling sweep"
+  quit 1
+end
+if t_fall < 0
+  echo "error: no XFLAG fall on the rising sweep"
+  quit 1
+end
+meas tran trip_down find v(vg) at=t_rise
+meas tran trip_up find v(vg) at=t_fall
+echo "trip_down = $&trip_down"
+echo "trip_up = $&trip_up"
+.endc
+.end
+"""
+
+
+def trip_points(folder):
+    """VG at which XFLAG rises (falling VG) and falls (rising VG), from the comparator alone."""
+    work = folder / "trip"
+    work.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(work, ROOT / "build" / "nanowire.osdi")
+    print("core_run: trip: crossing comparator thresholds", flush=True)
+    found = {}
+    for line in ngspice(work, "trip", trip_deck()).splitlines():
+        name, _, value = line.partition(" = ")
+        if name in ("trip_down", "trip_up"):
+            found[name] = float(value)
+    if len(found) != 2:
+        raise MeasureError(f"no comparator trip points, see {work / 'trip.log'}")
+    return found["trip_down"], found["trip_up"]
 
 
 def ngspice(work, name, text):
@@ -216,7 +291,13 @@ def simulate(folder, case):
     if len(found) != 2:
         raise MeasureError(f"no hold loop operating point, see {work / 'hold.log'}")
     ngspice(work, "run", deck(case, found["hold_vg"], found["hold_sens_p"]))
-    return strip_vectors(read_table(work / "core.dat"))
+    table = strip_vectors(read_table(work / "core.dat"))
+
+    # The kick drives VG while any of its drive nodes is high
+    probes = kick_probes()
+    table["kick"] = [max(levels) for levels in zip(*(table[node] for node in probes["drive"]))]
+    table["window"] = table[probes["window"]]
+    return table
 
 
 def pulses(time, values, level, start, end):
@@ -235,8 +316,11 @@ def mean(time, values, start, end):
     return sum(picked) / len(picked)
 
 
-def crossing(table, case, direction, start, end, t_ideal):
-    """Figures of the crossing in the half from start to end; direction +1 rising, -1 falling."""
+def crossing(table, case, direction, start, end, t_ideal, trips):
+    """Figures of the crossing in the half from start to end; direction +1 rising, -1 falling.
+
+    trips holds the comparator's trip points for a falling and a rising VG.
+    """
     time = table["time"]
     half_vdd = max(table["ch"]) / 2
     sens_n, sens_p, vg, vref = table["sens_n"], table["sens_p"], table["vg"], table["vref"]
@@ -250,11 +334,11 @@ def crossing(table, case, direction, start, end, t_ideal):
         raise MeasureError("the ramp never reaches the crossing")
     ideal = ideal[0]
 
-    # Count full pulses of run, each starting where it rose through a tenth of the supply,
+    # Count full kick pulses, each starting where it rose through a tenth of the supply,
     # before VG has moved
-    rises = pulses(time, table["xkick.run"], 0.2 * half_vdd, start, end)
+    rises = pulses(time, table["kick"], 0.2 * half_vdd, start, end)
     runs = [max(moment for moment in rises if moment <= full)
-            for full in pulses(time, table["xkick.run"], half_vdd, start, end)]
+            for full in pulses(time, table["kick"], half_vdd, start, end)]
     flags = edges(time, table["xflag"], half_vdd, max(start, ideal - 0.4e-3), end)
     result = {"pulses": len(runs), "flag_edges": len(flags)}
     if not flags:
@@ -274,16 +358,21 @@ def crossing(table, case, direction, start, end, t_ideal):
         t_vref = passed[0] if passed else t_flag
         result["error_mv"] = scale * (value_at(time, sens_p, t_kick) - value_at(time, vref, t_kick))
         # The memory samples the OTA's output current as the window after the CH edge ends
-        sampled = [moment for moment, sign in crossings(time, table["xkick.wbuf"], half_vdd)
+        sampled = [moment for moment, sign in crossings(time, table["window"], half_vdd)
                    if sign < 0 and start < moment < t_kick]
         if sampled:
-            result["threshold_mv"] = scale * (value_at(time, sens_p, t_kick) - value_at(time, sens_p, sampled[0]))
+            # Trigger error: SENS_P at the kick against SENS_P where the memory sampled its rest
+            result["trigger_mv"] = scale * (value_at(time, sens_p, t_kick) - value_at(time, sens_p, sampled[-1]))
         result["lag_mv"] = scale * (value_at(time, sens_n, t_kick) - value_at(time, sens_n, ideal))
         result["travel_mv"] = scale * (value_at(time, sens_n, t_vref) - value_at(time, sens_n, t_kick))
         result["comp_mv"] = scale * (value_at(time, sens_n, t_flag) - value_at(time, sens_n, t_vref))
-        ends = [moment for moment, sign in crossings(time, table["xkick.run"], half_vdd) if sign < 0 and moment > t_kick]
+        ends = [moment for moment, sign in crossings(time, table["kick"], half_vdd) if sign < 0 and moment > t_kick]
         if ends:
-            result["landing_mv"] = 1e3 * (value_at(time, vg, ends[0]) - value_at(time, vref, ends[0]))
+            landing = value_at(time, vg, ends[0])
+            result["landing_mv"] = 1e3 * (landing - value_at(time, vref, ends[0]))
+            # VG must land past the comparator's trip point: below it on a rising half, above on a falling one
+            trip = trips[0] if direction > 0 else trips[1]
+            result["landing_margin_mv"] = scale * (trip - landing)
     return result
 
 
@@ -298,7 +387,17 @@ def main():
     chosen = [case for case in CASES if case.name in sys.argv[1:]] or CASES
 
     status = 0
+    try:
+        trips = trip_points(folder)
+    except MeasureError as error:
+        print(f"core_run: trip: {error}", file=sys.stderr)
+        return 1
+    figure("trip_down_mv", 1e3 * (trips[0] - 2.5))
+    figure("trip_up_mv", 1e3 * (trips[1] - 2.5))
+
     counts = []
+    ratios = []
+    margins = []
     for case in chosen:
         try:
             table = simulate(folder, case)
@@ -308,10 +407,11 @@ def main():
             continue
         _, ch_rise, ch_fall, t_forward, t_backward, t_stop = schedule(case)
         total_edges = 0
+        triggers = []
         for label, direction, start, end, t_ideal in (("f", 1, ch_rise, ch_fall, t_forward),
                                                       ("b", -1, ch_fall, t_stop, t_backward)):
             try:
-                result = crossing(table, case, direction, start, end, t_ideal)
+                result = crossing(table, case, direction, start, end, t_ideal, trips)
             except (MeasureError, KeyError) as error:
                 print(f"core_run: {case.name} {label}: {error}", file=sys.stderr)
                 status = 1
@@ -320,7 +420,23 @@ def main():
                 figure(f"{case.name}_{label}_{key}", value)
             counts.append(result["pulses"])
             total_edges += result["flag_edges"]
+            if "trigger_mv" in result:
+                triggers.append(result["trigger_mv"])
+            if "landing_margin_mv" in result:
+                margins.append(result["landing_margin_mv"])
+            else:
+                print(f"core_run: {case.name} {label}: no landing", file=sys.stderr)
+                status = 1
         figure(f"{case.name}_flag_edges", total_edges)
+        # Forward and backward trigger errors against each other, 1 when equal
+        if len(triggers) == 2 and min(triggers) > 0:
+            ratio = min(triggers) / max(triggers)
+            figure(f"{case.name}_trigger_ratio", ratio)
+            if not case.recovery:
+                ratios.append(ratio)
+        else:
+            print(f"core_run: {case.name}: no trigger error in both directions", file=sys.stderr)
+            status = 1
         idd = table["idd_kick"]
         figure(f"{case.name}_idd_kick_ua", 1e6 * mean(table["time"], idd, 0, t_stop))
         figure(f"{case.name}_idd_kick_peak_ua", 1e6 * max(idd))
@@ -328,6 +444,10 @@ def main():
     if counts:
         figure("kick_pulses_max", max(counts))
         figure("kick_pulses_min", min(counts))
+    if ratios:
+        figure("trigger_ratio_min", min(ratios))
+    if margins:
+        figure("landing_margin_min_mv", min(margins))
     return status
 
 

@@ -1,6 +1,7 @@
 """Fault flags of 2 nA and 20 nA wires, read as the logic reads them just after each turn."""
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -61,21 +62,42 @@ def half_vdd():
     return float(os.environ.get("SIGNOFF_VDD", "5")) / 2
 
 
-def deck(peak, turn, hold_vg=False):
+def starting_lines(turn, hold_vg, vg=None):
     # Start 90 mV of ramp (about 1 ms) before the turn, with the latch and XFLAG set for the
     # half that ends there, and VG on the conducting follower: a node set, or with hold_vg an
     # initial condition, which holds VG for the operating point and lets the loop settle from
     # there in the first 0.5 ms.
     vg_start = ".ic" if hold_vg else ".nodeset"
     if turn == "bottom":
-        start = (".ic v(xchan.vcap)=1.69 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0\n"
-                 f"{vg_start} v(xchan.vg)=3.0\n"
-                 ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0\n")
+        return (".ic v(xchan.vcap)=1.69 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0\n"
+                f"{vg_start} v(xchan.vg)={vg or 3.0:.6g}\n"
+                ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0\n")
+    return (".ic v(xchan.vcap)=3.31 v(xchan.xlatch.qn)=0 v(xchan.xflag5_b)=0\n"
+            f"{vg_start} v(xchan.vg)={vg or 2.0:.6g}\n"
+            ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0\n")
+
+
+def started_nodes(lines):
+    """Nodes that the starting lines set, by .ic or .nodeset."""
+    return set(re.findall(r"v\(([^)]+)\)=", lines))
+
+
+def guess_lines(guess, skip):
+    """.nodeset lines from an operating point, leaving out the nodes in skip."""
+    pairs = [f"v({node})={voltage:.6g}" for node, voltage in guess.items() if node not in skip]
+    return "".join(".nodeset " + " ".join(pairs[index:index + 8]) + "\n" for index in range(0, len(pairs), 8))
+
+
+def deck(peak, turn, hold_vg=False, guess=None):
+    # A guess from the other wire sets every node, VG included: with VG alone set apart from
+    # the rest, Newton failed at the top turn even from the exact solution.
+    guess = guess or {}
+    start = starting_lines(turn, hold_vg, None if hold_vg else guess.get("xchan.vg"))
+    if guess:
+        start += guess_lines(guess, started_nodes(start))
+    if turn == "bottom":
         turn_edge = f"v(xchan.ch5) > {half_vdd()}"
     else:
-        start = (".ic v(xchan.vcap)=3.31 v(xchan.xlatch.qn)=0 v(xchan.xflag5_b)=0\n"
-                 f"{vg_start} v(xchan.vg)=2.0\n"
-                 ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0\n")
         turn_edge = f"v(xchan.ch5) < {half_vdd()}"
     saved = " ".join(SAVED)
     return f"""Fault flags, {peak} wire from the {turn} turn
@@ -176,6 +198,27 @@ def problem(log):
     return None
 
 
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints in batch mode."""
+    lines = log.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        return {}
+    voltages = {}
+    for line in lines[start + 1:]:
+        fields = line.split()
+        if not fields and voltages:
+            break
+        if len(fields) != 2 or "#" in fields[0]:
+            continue
+        try:
+            voltages[fields[0]] = float(fields[1])
+        except ValueError:
+            continue
+    return voltages
+
+
 def simulate(case, text):
     (case / "run.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -187,28 +230,32 @@ def simulate(case, text):
     return result.returncode, log, seconds
 
 
-def run(folder, name, peak, turn):
+def run(folder, name, peak, turn, guess=None):
+    """Simulate one case; return its table and the operating point it started from."""
     case = folder / name
     case.mkdir(parents=True, exist_ok=True)
     write_spiceinit(case, ROOT / "build" / "nanowire.osdi")
-    print(f"fault_run: {name}: {peak} wire from the {turn} turn", flush=True)
-    returncode, log, seconds = simulate(case, deck(peak, turn))
+    source = "from the other wire's operating point" if guess else "from a node set on VG"
+    print(f"fault_run: {name}: {peak} wire from the {turn} turn, starting {source}", flush=True)
+    returncode, log, seconds = simulate(case, deck(peak, turn, guess=guess))
     print(f"fault_run: {name}: ngspice took {seconds:.0f} CPU-s", flush=True)
+    total = seconds
     # In one of 30 mismatch samples at tt (top turn, 2 nA wire) gmin and source stepping both
     # failed from the node set, and ngspice's transient start ignores the initial conditions
     # that the run needs. Holding VG for the operating point breaks the loop there, and the
     # loop settles within 0.5 ms, before the turn.
     if returncode == 0 and "transient op" in (problem(log) or "").lower():
-        print(f"fault_run: {name}: no operating point from the node set on VG; "
-              "repeating with VG held for the operating point", flush=True)
-        returncode, log, seconds = simulate(case, deck(peak, turn, hold_vg=True))
+        print(f"fault_run: {name}: no operating point; repeating with VG held for the operating point",
+              flush=True)
+        returncode, log, seconds = simulate(case, deck(peak, turn, hold_vg=True, guess=guess))
         print(f"fault_run: {name}: ngspice took {seconds:.0f} CPU-s", flush=True)
+        total += seconds
     if returncode != 0:
         raise MeasureError(f"ngspice exited with {returncode}, see {case / 'run.log'}")
     found = problem(log)
     if found:
         raise MeasureError(f"{found}, see {case / 'run.log'}")
-    return strip_vectors(read_table(case / "fault.dat"))
+    return strip_vectors(read_table(case / "fault.dat")), operating_point(log), total
 
 
 def main():
@@ -220,9 +267,12 @@ def main():
 
     flagged_2n = passed_20n = 0
     margins = []
+    guesses = {}
+    seconds = 0.0
     for name, peak, turn, flagged in RUNS:
         try:
-            table = run(folder, name, peak, turn)
+            table, start, spent = run(folder, name, peak, turn, guesses.get(turn))
+            seconds += spent
             comparison = read_run(table, turn, flagged)
         except MeasureError as error:
             print(f"fault_run: {name}: {error}", file=sys.stderr)
@@ -236,6 +286,9 @@ def main():
         if comparison.turn_edges != 1:
             print(f"fault_run: {name}: more than one CH edge at the turn gives the logic no single "
                   "sampling point, so the verdict counts as wrong", flush=True)
+        # The other wire at the same turn starts from this operating point, so that its own
+        # needs a few Newton steps in place of the gmin stepping that the node set on VG takes.
+        guesses.setdefault(turn, start)
         figure(f"margin_{key}_mv", comparison.margin_mv)
         margins.append(comparison.margin_mv)
         if comparison.right:
@@ -244,6 +297,7 @@ def main():
             else:
                 passed_20n += 1
 
+    print(f"fault_run: ngspice took {seconds:.0f} CPU-s in all", flush=True)
     figure("flagged_2n", flagged_2n)
     figure("passed_20n", passed_20n)
     figure("margin_min_mv", min(margins))

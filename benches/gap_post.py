@@ -64,6 +64,7 @@ def main():
     # Gap through the logic's arithmetic, worst rounding of the five counts
     errors = [code - args.gap for code in rounded_codes(period)]
     figure("gap_exact_mv", exact_gap(period))
+    figure("gap_exact_err_mv", exact_gap(period) - args.gap)
     figure("gap_grid_mv", period.gap_mv)
     figure("gap_mv", args.gap + worst(errors))
     figure("gap_err_mv", worst(errors))

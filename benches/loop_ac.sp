@@ -34,7 +34,7 @@ xcmp1 vdd 0 vg1 vref ib_xcmp1 xflag1 xflag_b1 cross_comp
 cpad1 sp1 0 0.5p
 ibfn1 vdd ib_fltn1 1u
 ibfp1 vdd ib_fltp1 1u
-xfault1 vdd 0 vref vg1 ib_fltn1 ib_fltp1 fault_n1 fault_p1 fault_comp
+xfault1 vdd 0 sp1 vg1 ib_fltn1 ib_fltp1 fault_n1 fault_p1 fault_comp
 iwire1 sp1 0 {isens}
 gwire1 sp1 sens_n sp1 sens_n {gwire}
 cwire1 sp1 sens_n 5p
@@ -52,7 +52,7 @@ xcmp2 vdd 0 vg2 vref ib_xcmp2 xflag2 xflag_b2 cross_comp
 cpad2 sp2 0 0.5p
 ibfn2 vdd ib_fltn2 1u
 ibfp2 vdd ib_fltp2 1u
-xfault2 vdd 0 vref vg2 ib_fltn2 ib_fltp2 fault_n2 fault_p2 fault_comp
+xfault2 vdd 0 sp2 vg2 ib_fltn2 ib_fltp2 fault_n2 fault_p2 fault_comp
 iwire2 0 sp2 {isens}
 gwire2 sp2 sens_n sp2 sens_n {gwire}
 cwire2 sp2 sens_n 5p
@@ -66,11 +66,11 @@ vinj2 inj2 0 dc 0 ac 1
 
 .control
 * The operating point from 1 ms of transient with the supplies on, in 2 us steps, and no
-* Newton, gmin or source stepping. Those gave no solution at ff_hot with some wire
-* currents, and at every corner once the kick's armed state got its keepers: the kick's and
-* comparators' many latches left them nothing to converge to, and ngspice's own fallback, a
-* 10 us transient, stopped with VG at 0.4 V before the loop had settled. The run fails when
-* SENS_P ends more than 5 mV off VREF.
+* gmin or source stepping. Those gave no solution at ff_hot with some wire currents, at every
+* corner once the kick's armed state got its keepers, and at tt once the fault replicas sat on
+* SENS_P. A start from zero without the first Newton try took half the steps at 100 nA, but
+* stopped with too small a time step at 1 uA and ran on for over ten minutes at 10 uA. The run
+* fails when SENS_P ends more than 5 mV off VREF.
 optran 0 0 0 2u 1m 0
 set op_ok = 0
 op

@@ -31,17 +31,17 @@ cload_test_l test_l 0 20f
 xchan vdd 0 vddl vref vlo vhi ibias test sens_p sens_n ch xflag fault_n fault_p test_l channel
 
 * every node starts at 0 V
-* The run lasts 100 ms. At ss_cold the ramp source's ten-unit stacks charge their own nodes
-* from 0 V with their 4.5 nA for about 18 ms before the capacitor moves, so the 0 V to
-* 3.4 V power-up half ends near 66 ms and the next turn comes near 91 ms.
-.save v(xchan.vcap) v(sens_p) v(vref) v(ch) v(vddl)
-.tran 1u 100m 0 10u uic
+* The run lasts 110 ms. At ss_cold the ramp source's ten-unit stacks charge their own nodes
+* from 0 V with their 4.5 nA for about 18 ms before the capacitor moves, so the power-up half
+* ends near 66 ms and the second turn comes near 91 ms, more than a tenth of the run before its end.
+.save v(xchan.vcap) v(sens_p) v(vref) v(ch) v(xflag) v(vddl)
+.tran 1u 110m 0 10u uic
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup.dat v(xchan.vcap) v(sens_p) v(vref) v(ch) v(vddl)
+wrdata startup.dat v(xchan.vcap) v(sens_p) v(vref) v(ch) v(xflag) v(vddl)
 .endc
 
 .end

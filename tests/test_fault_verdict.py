@@ -133,3 +133,38 @@ def test_table_written_by_wrdata_reads_back(tmp_path):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows))
     comparison = fault_run.read_run(strip_vectors(read_table(path)), "bottom", True)
     assert comparison.right
+
+
+LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                          5
+sens_p                                 2.49987
+xchan.vg                               2.86239
+vdd#branch                         -4.6632e-05
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_operating_point_reads_node_voltages():
+    print("fault_verdict: node voltages from the printed initial solution")
+    voltages = fault_run.operating_point(LOG)
+    assert voltages == {"vdd": 5.0, "sens_p": 2.49987, "xchan.vg": 2.86239}
+
+
+def test_operating_point_missing_gives_no_guess():
+    print("fault_verdict: a log without an initial solution")
+    assert fault_run.operating_point("Note: no solution\n") == {}
+
+
+def test_guess_sets_vg_and_leaves_the_initial_conditions():
+    print("fault_verdict: a guess replaces the node set on VG and keeps every .ic")
+    guess = {"xchan.vg": 2.87, "xchan.vcap": 1.5, "sens_p": 2.5}
+    lines = fault_run.starting_lines("bottom", False, guess["xchan.vg"])
+    lines += fault_run.guess_lines(guess, fault_run.started_nodes(lines))
+    assert ".nodeset v(xchan.vg)=2.87" in lines
+    assert "v(xchan.vcap)=1.69" in lines and "v(xchan.vcap)=1.5" not in lines
+    assert ".nodeset v(sens_p)=2.5" in lines

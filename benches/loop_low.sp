@@ -1,0 +1,177 @@
+Hold loop gain at low follower currents
+.include ../circuits/hold_pair.spice
+.include ../circuits/hold_ota.spice
+.include ../circuits/crossing_kick.spice
+.include ../circuits/cross_comp.spice
+.include ../circuits/fault_comp.spice
+
+.param vdd=5 vddl=1.8
+.param ifol=10n
+.param gwire=0.2u
+
+* supplies and references
+vdd vdd 0 {vdd}
+vref vref_src 0 2.5
+rref vref_src vref 1k
+vsn sens_n 0 2.5
+vifol ifol_ref 0 {ifol}
+
+* rising half, test mode off
+vch ch 0 {vdd}
+vchb ch_b 0 0
+vth test_h 0 0
+vthb test_hb 0 {vdd}
+
+* sourcing loop: the NMOS follower carries ifol
+* The wire's slope is the 100 nA wire's at its crossing, 0.2 uS, about SENS_N at VREF. Each
+* follower's drain current is read through a 0 V source, and the wire's DC current is trimmed
+* once so that the follower carries ifol: at ff_hot the replicas and wells put about 1.2 nA on
+* SENS_P, which left 1.8 nA in place of 3.
+ibo1 vdd ib_ota1 1u
+ibk1 vdd ib_kick1 1u
+ibx1 vdd ib_xcmp1 1u
+vfol1 vdd fd1 0
+xpair1 fd1 0 vg1 sp1 hold_pair
+xota1 vdd 0 vref spin1 vg1 ib_ota1 isns1 hold_ota
+xkick1 vdd 0 vref vg1 ch ch_b test_h test_hb ib_kick1 isns1 crossing_kick
+xcmp1 vdd 0 vg1 vref ib_xcmp1 xflag1 xflag_b1 cross_comp
+cpad1 sp1 0 0.5p
+ibfn1 vdd ib_fltn1 1u
+ibfp1 vdd ib_fltp1 1u
+xfault1 vdd 0 sp1 vg1 ib_fltn1 ib_fltp1 fault_n1 fault_p1 fault_comp
+iwire1 sp1 0 {ifol}
+gwire1 sp1 sens_n sp1 sens_n {gwire}
+cwire1 sp1 sens_n 5p
+espin1 spin1 inj1 sp1 0 1
+vinj1 inj1 0 dc 0 ac 1
+
+* sinking loop: the PMOS follower carries ifol
+ibo2 vdd ib_ota2 1u
+ibk2 vdd ib_kick2 1u
+ibx2 vdd ib_xcmp2 1u
+vfol2 fs2 0 0
+xpair2 vdd fs2 vg2 sp2 hold_pair
+xota2 vdd 0 vref spin2 vg2 ib_ota2 isns2 hold_ota
+xkick2 vdd 0 vref vg2 ch ch_b test_h test_hb ib_kick2 isns2 crossing_kick
+xcmp2 vdd 0 vg2 vref ib_xcmp2 xflag2 xflag_b2 cross_comp
+cpad2 sp2 0 0.5p
+ibfn2 vdd ib_fltn2 1u
+ibfp2 vdd ib_fltp2 1u
+xfault2 vdd 0 sp2 vg2 ib_fltn2 ib_fltp2 fault_n2 fault_p2 fault_comp
+iwire2 0 sp2 {ifol}
+gwire2 sp2 sens_n sp2 sens_n {gwire}
+cwire2 sp2 sens_n 5p
+espin2 spin2 inj2 sp2 0 1
+vinj2 inj2 0 dc 0 ac 1
+
+* start both loops near their followers' operating points
+.nodeset v(vg1)=3.0 v(sp1)=2.5 v(vg2)=2.0 v(sp2)=2.5
+
+.save v(ifol_ref) v(sp1) v(spin1) v(sp2) v(spin2) v(vg1) v(vg2) v(vref) i(vfol1) i(vfol2)
+
+.control
+* Take the operating point from 1 ms of transient, as loop_ac does, then trim each wire by its
+* follower's shortfall and solve again. The run fails unless both loops hold SENS_P within 5 mV
+* of VREF with each follower within 2% of ifol.
+optran 0 0 0 2u 1m 0
+op
+let ifol_a = v(ifol_ref)
+let wire_src = 2*ifol_a - i(vfol1)
+let wire_snk = 2*ifol_a - i(vfol2)
+let first_src_na = i(vfol1)*1e9
+let first_snk_na = i(vfol2)*1e9
+echo "op: followers at $&first_src_na and $&first_snk_na nA before the trim"
+alter @iwire1[dc] = wire_src
+alter @iwire2[dc] = wire_snk
+op
+set op_ok = 0
+let ifol_a = v(ifol_ref)
+if abs(v(sp1) - v(vref)) < 5e-3
+  if abs(v(sp2) - v(vref)) < 5e-3
+    if abs(i(vfol1) - ifol_a) < 0.02*ifol_a
+      if abs(i(vfol2) - ifol_a) < 0.02*ifol_a
+        set op_ok = 1
+      end
+    end
+  end
+end
+let i_src_na = i(vfol1)*1e9
+let i_snk_na = i(vfol2)*1e9
+let sp_src_mv = (v(sp1) - v(vref))*1e3
+let sp_snk_mv = (v(sp2) - v(vref))*1e3
+echo "op: vg_src $&v(vg1), vg_snk $&v(vg2), SENS_P off VREF $&sp_src_mv and $&sp_snk_mv mV"
+echo "follower_src_na = $&i_src_na"
+echo "follower_snk_na = $&i_snk_na"
+if $op_ok = 0
+  echo "error: no operating point with SENS_P at VREF and the followers at ifol"
+  quit 1
+end
+ac dec 40 1 1e9
+
+* loop gain T = -v(sp)/v(spin), phase margin at |T| = 1
+let fail = 0
+let t1 = -v(sp1)/v(spin1)
+let t2 = -v(sp2)/v(spin2)
+let mag1 = db(t1)
+let mag2 = db(t2)
+let ph1 = 180/pi*cph(t1)
+let ph2 = 180/pi*cph(t2)
+let ugf1 = -1
+let ugf2 = -1
+meas ac ugf1 when mag1=0 fall=1
+meas ac ugf2 when mag2=0 fall=1
+if ugf1 < 0
+  echo "error: no unity-gain crossing, sourcing"
+  let fail = 1
+end
+if ugf2 < 0
+  echo "error: no unity-gain crossing, sinking"
+  let fail = 1
+end
+if mag1[0] < 20
+  echo "error: loop gain under 20 dB at 1 Hz, sourcing"
+  let fail = 1
+end
+if mag2[0] < 20
+  echo "error: loop gain under 20 dB at 1 Hz, sinking"
+  let fail = 1
+end
+if fail = 0
+  let p1 = -1000
+  let p2 = -1000
+  meas ac p1 find ph1 at=ugf1
+  meas ac p2 find ph2 at=ugf2
+  if p1 < -999
+    let fail = 1
+  end
+  if p2 < -999
+    let fail = 1
+  end
+end
+if fail = 0
+  let pm_src = 180 + p1
+  let pm_snk = 180 + p2
+  let pm_deg = pm_src
+  let ugf_hz = ugf1
+  if pm_snk < pm_src
+    let pm_deg = pm_snk
+    let ugf_hz = ugf2
+  end
+  let ugf_src_hz = ugf1
+  let ugf_snk_hz = ugf2
+  let dc_gain_src_db = mag1[0]
+  let dc_gain_snk_db = mag2[0]
+  echo "pm_src = $&pm_src"
+  echo "pm_snk = $&pm_snk"
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_hz = $&ugf_hz"
+  echo "ugf_src_hz = $&ugf_src_hz"
+  echo "ugf_snk_hz = $&ugf_snk_hz"
+  echo "dc_gain_src_db = $&dc_gain_src_db"
+  echo "dc_gain_snk_db = $&dc_gain_snk_db"
+else
+  echo "error: loop gain measurement failed"
+  quit 1
+end
+.endc
+.end
