@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: all model layout layout-plot channel test unit signoff f1 blocks ramp-mismatch corner-crossings jitter \
+.PHONY: all model layout layout-plot channel test unit signoff f1 blocks ramp-mismatch ramp-mismatch-fast kick-lean corner-crossings jitter \
         model-parameters cases model-sweep model-sweep-record plots clean
 
 all: channel
@@ -17,14 +17,20 @@ $(OSDI): models/nanowire.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# Draw the hold core with Magic into build/layout
-LAYOUTS := $(foreach cell,hold_pair hold_ota cross_comp,build/layout/$(cell).gds)
+# Draw the hold core and the fault comparators with Magic into build/layout
+CORE_LAYOUTS := $(foreach cell,hold_pair hold_ota cross_comp,build/layout/$(cell).gds)
+LAYOUTS := $(CORE_LAYOUTS) build/layout/fault_comp.gds
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/core.tcl
+$(CORE_LAYOUTS) &: layout/core.tcl layout/common.tcl
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+	$(MAGIC) layout/core.tcl
+
+build/layout/fault_comp.gds: layout/fault_comp.tcl layout/common.tcl
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	$(MAGIC) layout/fault_comp.tcl
 
 # Picture of the drawn core for the documents
 layout-plot: $(LAYOUTS)
@@ -55,14 +61,34 @@ f1: $(OSDI)
 blocks: $(OSDI)
 	$(PYTHON) scripts/run_bench.py $(BLOCK_BENCHES)
 
-# Ramp halves over 30 mismatch samples at the slow corner, outside CI
+# Ramp halves over 30 mismatch samples at the slow and at the fast corner, outside CI
+RAMP_MC_OUT ?= build/signoff/ramp_mismatch
+RAMP_MC_JOBS ?= 2
+define ramp_mismatch
+	{ echo "make $@: signoff sim signoff/channel.toml ramp --corner $(1) --samples 30 (schematic)"; \
+	  signoff sim signoff/channel.toml ramp --corner $(1) --samples 30 -j $(RAMP_MC_JOBS) --out $(RAMP_MC_OUT)/$(1); \
+	  echo "Halves of each sample (test halves with TEST high), from its run log:"; \
+	  for log in $(RAMP_MC_OUT)/$(1)/spec/ramp/$(1)_sample_*/run.log; do \
+	    echo "$$(basename $$(dirname $$log)): $$(grep -h '^t_up_ms\|^t_dn_ms\|^test_up_ms\|^test_dn_ms' $$log | tr '\n' ' ')"; \
+	  done | sort -V; } 2>&1 | tee $(2)
+endef
+
 ramp-mismatch: $(OSDI)
-	{ echo "make ramp-mismatch: signoff sim signoff/channel.toml ramp --corner ss_cold --samples 30 (schematic)"; \
-	  signoff sim signoff/channel.toml ramp --corner ss_cold --samples 30; \
-	  echo "Halves of each sample, from its run log:"; \
-	  for log in build/signoff/channel.sim.ramp/spec/ramp/ss_cold_sample_*/run.log; do \
-	    echo "$$(basename $$(dirname $$log)): $$(grep -h '^t_up_ms\|^t_dn_ms' $$log | tr '\n' ' ')"; \
-	  done | sort -V; } 2>&1 | tee doc/ramp_mismatch_runs.txt
+	$(call ramp_mismatch,ss_cold,doc/ramp_mismatch_runs.txt)
+
+ramp-mismatch-fast: $(OSDI)
+	$(call ramp_mismatch,ff_hot,doc/ramp_mismatch_ff_hot_runs.txt)
+
+# Core bench on the lean kick candidate at every corner, outside CI
+# The configuration is the channel's with the candidate in place of crossing_kick, made in build/.
+KICK_LEAN := build/kick_lean/channel.toml
+kick-lean: $(OSDI) $(LAYOUTS)
+	@mkdir -p $(dir $(KICK_LEAN))
+	sed 's#^\[library\]#[[cell]]\nname = "crossing_kick"\nschematic = "circuits/crossing_kick_lean.spice"\n\n[library]#' \
+	  signoff/channel.toml > $(KICK_LEAN)
+	{ echo "make kick-lean: signoff sim $(KICK_LEAN) core --corner tt,ss_cold,ff_hot --samples 0 (candidate kick schematic, core extracted)"; \
+	  signoff sim $(KICK_LEAN) core --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/kick_lean/core; } 2>&1 \
+	  | tee doc/kick_lean_runs.txt
 
 # Block testbenches at the crossings of the supply, temperature and passive ranges, outside CI
 CROSSINGS := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high

@@ -123,9 +123,7 @@ def ramp_parameters(table):
 
 # Parameters from the hold core
 
-# CH switches 1 us after each turn, as the window comparator and latch do in the channel. With
-# the core bench's 50 us, the kick's sampled rest at ss_cold gave a threshold of 0.55 mV at the
-# backward crossing and fired it 0.53 ms early; at 1 us and at 300 us it gave 2.6 mV.
+# CH switches 1 us after each turn, as the window comparator and latch do in the channel
 CH_DELAY = 1e-6
 
 def channel_lead(rate):

@@ -68,8 +68,8 @@ xmgp gp vg vref vref sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 p
 xmgpl gp ib vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
 * Set the landing levels
-* Each landing device can carry the kick's current only while VG is more than about 100 mV
-* short of the incoming follower's 0.2 nA point, which a follower copy and a landing copy in
+* Each landing device can carry the kick's current only while VG is more than about 160 mV
+* short of the incoming follower's 0.2 nA point (300 mV at 8 uA), which a follower copy and a landing copy in
 * series set. Past that its drain falls, and the kick ends at once.
 xmcd1 ld1 ld1 vref vref sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=12 as=12 pd=41.2 ps=41.2 $ copy of the p follower
 xmcd2 vld vld ld1 ld1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=2.4 as=2.4 pd=9.2 ps=9.2 $ copy of the landing device
@@ -128,7 +128,7 @@ xmkut4 kut pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 
 xmkut5 kut pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 ps=41.2
 xmkut6 kut pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 ps=41.2
 
-* Delay ch by 100 to 200 us
+* Delay ch by 170 to 330 us
 xmtdp td ch tdp vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmtdl1 mtdl_1 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ slow rise
 xmtdl2 mtdl_2 pb mtdl_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2

@@ -32,10 +32,10 @@ xcs qs vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF
 * Sharpen the slow edge in a current-limited inverter
 * The always-on long devices hold the current through the inverter to a few uA while qs is
 * mid-rail. A Schmitt trigger here flipped back at a turn in 1 us solver steps.
-xmsl1 sy vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ limit, about 3 uA
+xmsl1 sy vss vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ limit, about 6 to 9 uA
 xmsp sq qs sy vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmsn sq qs sx vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xmsl2 sx vdd sz vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ limit, two in series for about 3 uA
+xmsl2 sx vdd sz vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2 $ limit, two in series
 xmsl3 sz vdd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * Drive the outputs

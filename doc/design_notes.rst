@@ -68,6 +68,8 @@ The kit's well diode models (``diode_pw2dn``, ``diode_ps2dn``, ``pw2nd``) on SEN
 about 8 uA appear at a reverse-biased junction once a MOS shared the node, which moved the
 follower pair's operating point (``benches/core_tb.sp`` at tt, schematic). The wells of the follower pair are modelled instead by
 gate-shorted kit devices whose drain and source junctions carry the estimated well area.
+Since the pair is drawn, every bench simulates its extracted wells, and the stand-ins were
+removed from ``circuits/hold_pair.spice``.
 
 False kick at each CH edge
 --------------------------
@@ -445,3 +447,83 @@ The logic's reference (``readout/logic.py``) recorded no update while reset was 
 a check taken during a second reset expected the old result, where the logic clears every
 output (found by a development case of the logic bench with reset asserted at 190 ms). The
 reference now records cleared outputs at every clock edge in reset.
+
+Lean kick: threshold unit switched at its foot disturbed the bias
+-----------------------------------------------------------------
+
+The lean kick candidate (``circuits/crossing_kick_lean.spice``) clamps ``isns`` on a diode,
+copies its current to ``cmp`` and samples the rest current there with a held pfet. Its first
+cut switched the 40 nA threshold unit at the foot of its five-unit stack. At the end of each
+window the stack's inner nodes fell and pulled ``ib`` down by 2 mV, which raised ``pb`` by
+1.3 mV for about 1 us, and the diode's 1 uA bias from ``pb`` (about 30 uS) lost 40 nA, which is
+the whole threshold. The kick fired right after the window on every rising half (core bench at
+tt, schematic kick, run by hand). The unit's current is now steered: it flows into ``cmp`` or
+into a diode of its own, and its inner nodes stay put.
+
+Lean kick: held bias of the diode leaked
+----------------------------------------
+
+Sampling the diode's bias on 1.8 pF, in the same window as the memory, removed the bias
+disturbance but the held node fell by 0.43 V/s at tt (0.8 pA through the switch's
+junctions), which moved the diode's current by about 10 nA over the 13 ms between a window
+and its crossing. That made the forward and backward triggers 5.4 and 2.4 mV (core bench at
+tt). The held bias was dropped again once the threshold unit was steered.
+
+Lean kick: charge of the steered stack
+--------------------------------------
+
+Steered to vdd while off, the stack's top sat near 3.8 V, and switching it onto ``cmp`` at a
+rising half's window end lifted ``cmp`` by 0.26 V past the held level, which fired the kick at
+tt and ss_cold. Steered into the limiters' diode ``nbl`` instead, the top sits near 0.8 V,
+below every level of ``cmp``, but the dumped charge lifted ``nbl`` by 100 mV and made the
+window's Schmitt trigger chatter at ff_hot. The stack now dumps into a diode of its own, and
+each Schmitt trigger's keeper was raised from 25 to 100 nA for about 40 mV of hysteresis.
+
+Lean kick: limited Schmitt trigger on the comparator node
+---------------------------------------------------------
+
+A Schmitt trigger with 200 nA limiters and thresholds near the device thresholds (near 0.9 V
+and vdd - 1 V) cannot read ``cmp``: with 40 nA of excess the node rests near 0.4 V below the
+held level and only about 3.8 V above it, inside the upper threshold, and between the
+thresholds the trigger's first stage floated at mid-rail and drew 30 uA through the gate after
+it. The node is now compared with the held gate ``hg`` by a pfet pair with cross-coupled loads
+(about 20 mV of hysteresis), gated by the window while ``cmp`` sits on ``hg``.
+
+Lean kick: latches flipped under gear
+-------------------------------------
+
+With full-strength NAND latches and no capacitance, the run latch landed set over one 40 ns
+step at a window's end with both inputs idle (core bench at ss_cold), and with 0.1 pF per
+node it still flipped in one 235 ns step at tt. Latches limited to 200 nA on every side did
+not flip, but took 1.25 us to set, and a test-mode kick's own disturbance of ``cmp`` undid the
+set at ss_cold. Each latch is now set and cleared through full-strength devices and held by a
+loop limited to 200 nA, with 0.1 pF per node.
+
+Lean kick: where it stands
+--------------------------
+
+``make kick-lean`` runs the core bench on the candidate at tt, ss_cold and ff_hot with the
+rest of the core extracted, and records the figures in ``doc/kick_lean_runs.txt``. At tt and
+ss_cold every case gave one pulse per crossing and two XFLAG edges. The forward and backward
+trigger errors were 3.4 and 3.7 mV (100 nA wire) and 3.5 and 3.7 mV (10 uA wire) at tt, 3.3
+and 3.2 mV and 3.7 and 3.3 mV at ss_cold, and 7.7 and 6.2 mV in test mode at ss_cold, which is
+0.80 smaller over larger and the worst. Still open: at ff_hot the forward crossings got two
+pulses each and VG was left on the wrong side of the trip point (landing margins down to
+-513 mV), at ss_cold the test-mode down-kick stopped 49 mV short of the trip point, and at tt
+and ff_hot the 100 nA wire's forward kick fires 9 to 14 mV of ramp before the wire's crossing.
+The channel keeps ``circuits/crossing_kick.spice`` until the candidate passes every channel
+bench.
+
+Ramp source rebuilt for the fast corner, not adopted
+----------------------------------------------------
+
+Over 30 mismatch samples at ff_hot the halves of the ramp blocks reach down to 17.5 ms. Two
+causes were measured on the block's own decks. The MIM capacitor has a corner of its own of
+about 11.5 % either way (2.23 and 1.78 fF/um2 in the kit's high and low capacitance
+parameters, 5.63 and 4.46 pF for one 50 x 50 unit at ss_cold and ff_hot), which no current
+derived from IBIAS can follow. The ten-unit series stacks drift about 7 % against the
+parallel diode from 0 to 70 C. A rebuilt source (every output a stack of the same W/L 1/10
+p units) held every sample within 18.7 to 26.5 ms at both corners, but the whole channel
+found no operating point in test mode at ff_hot with it, and its sink's output resistance
+fell from about 158 to 95 GOhm. The channel keeps the landed source, and the centring is
+listed as open.

@@ -12,6 +12,10 @@ tt unless a corner is named) and the plan changed after it (S, hand calculations
 small model of the hold loop). A later reading of the plan gave five cases (C1 to C5). Where
 a case is the same fault as an R or S finding, its row names that finding.
 
+A third round read the drawn channel (T, figures from a clean-clone run of its landed commit
+and from its waveforms) and the plan for the lean kick and the four-channel array (A, hand
+calculations on the plan).
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 32 24
@@ -207,3 +211,83 @@ a case is the same fault as an R or S finding, its row names that finding.
      - The core bench's 100 nA case arms the kick 13.3 ms before each crossing, as the
        channel does (rows core_kick_* and core_flags_100n at every corner); the gap rows at
        ff_hot.
+   * - T1
+     - CI took 36.0 minutes and 241 CPU-minutes on 8 cores, past CI's 120-minute limit on a
+       2-core machine. The fault bench alone took 73 CPU-minutes and loop_ac 17.
+     - serious
+     - Operating points of the fault and loop benches started from the other wire's
+       solution and from node sets, never from fewer runs or samples.
+     - The README's table of CPU-minutes per bench from the final clean-clone run.
+   * - T2
+     - The kick has 365 MOS and 10 MIM devices and is not drawn, so VG and isns carry
+       wire-load estimates.
+     - serious
+     - A lean candidate of 209 MOS and 12 MIM devices (``circuits/crossing_kick_lean.spice``)
+       with a clamped, steered current trigger. It is not yet used by the channel, and the
+       kick is not drawn. Both are listed in ``signoff/pending``.
+     - ``make kick-lean`` (``doc/kick_lean_runs.txt``); design notes, Lean kick.
+   * - T3
+     - The gap error is an asymmetry of the trigger and a rate law: SENS_P -1.1 mV off VREF at
+       the forward crossing and +2.0 mV at the backward one at tt, up to +5 mV at ss_cold and
+       10 uA, and the ff_hot 100 nA flag 14 mV early.
+     - serious
+     - Not fixed in the channel's kick. The lean candidate's triggers are within 12 % of
+       each other at tt and ss_cold for both wires (``make kick-lean``).
+     - Rows core_trigger_symmetry and core_trigger_symmetry_mismatch (pending); stretch rows
+       gap_100n_exact_stretch, gap_1u_exact_stretch and gap_10u_exact_stretch.
+   * - T4
+     - Test-mode landing short: with 8 uA through the 4 nA landing copy the up-kick stops
+       near VREF at ff, 4.5 V, 70 C.
+     - serious
+     - The core bench measures where each kick ends against the crossing comparator's trip
+       points, taken from the comparator alone at the same corner.
+     - Rows core_landing_margin and core_landing_margin_mismatch.
+   * - T5
+     - loop_ac puts the wire's peak current in the follower, while near each crossing the
+       follower carries 3 to 30 nA with the 100 nA wire's 0.2 uS slope.
+     - serious
+     - A loop bench beside loop_ac with the follower's current set apart from the wire's
+       slope, replicas on SENS_P.
+     - ``benches/loop_low.sp``; see ``signoff/pending`` and the README for its state.
+   * - T6
+     - The core bench switched CH 50 us after the turn and tied the replicas to VREF.
+     - serious
+     - CH now follows 1 us after each turn and the replicas sit on SENS_P, as in the channel.
+       With it, the landed kick at ss_cold fires 9.7 mV of ramp early at the 100 nA wire's
+       backward crossing and XFLAG makes three edges there.
+     - Rows core_flags_100n and core_trigger_symmetry (pending at ss_cold).
+   * - T7
+     - startup counts only the ramp's turns, and its settling figure stops at a 20 ms window.
+     - serious
+     - Settling over the whole 110 ms run with 1 ms about each crossing left out, failing
+       when SENS_P is still out of the band in the run's last tenth.
+     - Rows startup_hold_settle and startup_second_turn.
+   * - T8
+     - Ramp halves near their floor at ff_hot: 17.6 to 19.5 ms over 30 samples.
+     - serious
+     - Not fixed. The MIM capacitor's own corner (about 11.5 % either way) and the stacks'
+       drift over temperature were measured. A rebuilt source centred the halves but lost
+       the test-mode operating point at ff_hot.
+     - ``make ramp-mismatch`` and ``make ramp-mismatch-fast`` (``doc/ramp_mismatch_runs.txt``,
+       ``doc/ramp_mismatch_ff_hot_runs.txt``); listed in ``signoff/pending``.
+   * - T9
+     - The model's falling-half coefficient has the wrong sign.
+     - minor
+     - Not built yet (model repairs come with the array).
+     - Listed in ``signoff/pending``.
+   * - T10
+     - A TEST change leaves the other mode's result valid for up to 130 ms.
+     - serious
+     - Not built yet (logic repairs come with the array).
+     - Listed in ``signoff/pending``.
+   * - T11
+     - The model's tests pass with the forward and backward crossings swapped.
+     - minor
+     - Not built yet (model repairs come with the array).
+     - Listed in ``signoff/pending``.
+   * - A1 to A5
+     - The array's buffer, TEST rule and round, CI time, kick charge on SENS_N and supply
+       budget.
+     - serious
+     - The array is not built yet.
+     - Listed in ``signoff/pending`` with the array.

@@ -16,8 +16,10 @@ so the capacitor value, the ramp current and the slope asymmetry cancel. The dat
 ports and timing, and the main curves. Every analog block
 is a hand-written transistor-level subcircuit under `circuits/`. The core (follower pair,
 hold OTA with a common-centroid input pair, crossing comparator) is drawn in Magic by
-`layout/core.tcl` from the kit's device generators, and every channel bench simulates its
-extracted netlist.
+`layout/core.tcl`, and the fault comparators by `layout/fault_comp.tcl`, from the kit's device
+generators with the procedures of `layout/common.tcl`. Every channel bench simulates their
+extracted netlists. A lean crossing kick, `circuits/crossing_kick_lean.spice`, is a candidate
+that the channel does not use yet (see `signoff/pending`).
 
 ```
  VREF ─►┌──────────────┐ VG ┌───────────────┐                     ┌──────────┐
@@ -35,8 +37,8 @@ extracted netlist.
 
 ![Drawn core](doc/core_layout.png)
 
-The picture shows hold_pair, cross_comp and hold_ota (with its 7 pF MIM capacitor) as
-drawn. `make layout-plot` makes it from the layouts under `build/layout/`.
+The picture shows hold_pair, cross_comp, hold_ota (with its 7 pF MIM capacitor) and
+fault_comp as drawn. `make layout-plot` makes it from the layouts under `build/layout/`.
 
 ## Results
 
@@ -112,7 +114,11 @@ point, and signoff notes that loop_ac's operating point comes from the bench's 1
 
 Outside CI (schematics, except the extracted core in the last run of `make corner-crossings`
 and in `make model-sweep`), `make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30
-samples at ss_cold, `make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp
+samples at ss_cold with test halves of 5.91 ms or more, and `make ramp-mismatch-fast` finds
+rising halves of 17.63 to 19.52 ms and falling halves of 17.54 to 19.04 ms at ff_hot, with
+seven halves under 18 ms and four test halves under 4.5 ms (least 4.37 ms), which is listed in
+`signoff/pending`. `make kick-lean` runs the core bench on the lean kick candidate at the three
+corners (`doc/kick_lean_runs.txt`; figures in the design notes). `make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp
 at the trigger and under 0.001 mV at the comparator, `make corner-crossings` runs the block
 benches at the crossings of the supply, temperature and passive ranges
 (`doc/corner_crossing_runs.txt`), and `make model-sweep` runs the model over the wire's peak
@@ -136,13 +142,15 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make layout` | Magic draws hold_pair, hold_ota and cross_comp into `build/layout/` |
+| `make layout` | Magic draws hold_pair, hold_ota, cross_comp and fault_comp into `build/layout/` |
 | `make layout-plot` | `doc/core_layout.png` from the drawn cells |
 | `make blocks` | the block testbenches (`benches/*_tb.sp`) at tt, each in `build/runs/` |
 | `make corner-crossings` | the block testbenches at ff 4.5 V 70 C, at ss with the passives low and at ff with the passives high, recorded in `doc/corner_crossing_runs.txt` |
-| `make ramp-mismatch` | the ramp halves over 30 mismatch samples at ss_cold, recorded in `doc/ramp_mismatch_runs.txt` |
+| `make ramp-mismatch` | the ramp halves, normal and test mode, over 30 mismatch samples at ss_cold, recorded in `doc/ramp_mismatch_runs.txt` |
+| `make ramp-mismatch-fast` | the same at ff_hot, recorded in `doc/ramp_mismatch_ff_hot_runs.txt` |
+| `make kick-lean` | the core bench on the lean kick candidate at tt, ss_cold and ff_hot, recorded in `doc/kick_lean_runs.txt` |
 | `make jitter` | the XFLAG timing jitter estimated from `.noise`, recorded in `doc/jitter_runs.txt` |
-| `make f1` | the hold loop at 3, 10 and 30 nA of follower current and VG settling with a 2 nA wire, recorded in `doc/f1_runs.txt` |
+| `make f1` | VG settling with a 2 nA wire, recorded in `doc/f1_runs.txt` (its loop figures are superseded by the bench loop_low, whose operating point is checked) |
 | `make CORNER=ss_cold` | the 1 uA channel run at another corner |
 | `make model-parameters` | the model's parameters at tt from the block simulations, into `tests/cases/model_parameters_tt.json` |
 | `make cases` | the logic bench cases in `tests/cases/logic_*.txt`, made by the channel model from those parameters |
@@ -154,7 +162,7 @@ Other targets:
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit per block, and `channel.spice`, the channel top |
-| `layout/` | `core.tcl`, the Magic script that draws the core, and `plot.py` for its picture |
+| `layout/` | `core.tcl` and `fault_comp.tcl`, the Magic scripts that draw the core and the fault comparators, `common.tcl` with their shared procedures, and `plot.py` for the picture |
 | `models/nanowire.va` | Verilog-A bench model of the wire: crossings at +/-300 mV, slope ipk / 0.5 V at each crossing, 5 pF |
 | `benches/` | sign-off decks, their post scripts, and the block testbenches (`*_tb.sp`) |
 | `readout/measure.py` | edge timing on the 102.4 kHz grid and the gap arithmetic |
@@ -165,6 +173,7 @@ Other targets:
 | `scripts/make_cases.py` | makes the logic bench cases from the channel model |
 | `scripts/plot_datasheet.py` | makes the datasheet's plots |
 | `scripts/run_bench.py` | runs block testbenches at a named corner with the kit under `$PDK_ROOT` |
+| `scripts/bench_times.py` | each bench's run time in a sign-off run, from its run folders' file times |
 | `signoff/` | the channel and core configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review table, design notes, recorded runs and plots |
 | `tests/` | unit tests, the logic testbenches (`logic_tb.sv`, `logic_reset_tb.sv`), their inputs in `tests/cases/`, planted bugs in `tests/bugs/` and planted design faults in `tests/faults/` |
