@@ -138,17 +138,18 @@ def crossing_parameters(folder, rate, peak=WIRE_PEAK, name="model"):
     """Kick threshold, trigger, travel and comparator delay of both crossings of one wire."""
     case = core_run.Case(name, f"{peak} wire at {rate:.1f} V/s", peak, rate, 0.3, 0,
                          lead=channel_lead(rate), turn_rate=rate, settle=CH_DELAY)
+    trips = core_run.trip_points(folder / name)
     table = core_run.simulate(folder, case)
     _, ch_rise, ch_fall, t_forward, t_backward, t_stop = core_run.schedule(case)
     found = {}
     for label, direction, low, high, ideal in (("forward", 1, ch_rise, ch_fall, t_forward),
                                                ("backward", -1, ch_fall, t_stop, t_backward)):
-        result = core_run.crossing(table, case, direction, low, high, ideal)
-        missing = [key for key in ("threshold_mv", "lag_mv", "travel_mv", "comp_mv") if key not in result]
+        result = core_run.crossing(table, case, direction, low, high, ideal, trips)
+        missing = [key for key in ("trigger_mv", "lag_mv", "travel_mv", "comp_mv") if key not in result]
         if missing or result["pulses"] != 1:
             raise MeasureError(f"{case.label}: the {label} crossing gave {result['pulses']} kick pulses"
                                + (f" and no {', '.join(missing)}" if missing else ""))
-        found[label] = {"threshold_mv": result["threshold_mv"], "trigger_mv": result["lag_mv"],
+        found[label] = {"threshold_mv": result["trigger_mv"], "trigger_mv": result["lag_mv"],
                         "travel": result["travel_mv"] * 1e-3 / rate,
                         "comparator": result["comp_mv"] * 1e-3 / rate}
     return found
