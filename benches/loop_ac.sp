@@ -65,12 +65,9 @@ vinj2 inj2 0 dc 0 ac 1
 .save v(sp1) v(spin1) v(sp2) v(spin2) v(vg1) v(vg2) v(vref)
 
 .control
-* The operating point from 1 ms of transient with the supplies on, in 2 us steps, and no
-* gmin or source stepping. Those gave no solution at ff_hot with some wire currents, at every
-* corner once the kick's armed state got its keepers, and at tt once the fault replicas sat on
-* SENS_P. A start from zero without the first Newton try took half the steps at 100 nA, but
-* stopped with too small a time step at 1 uA and ran on for over ten minutes at 10 uA. The run
-* fails when SENS_P ends more than 5 mV off VREF.
+* Take the operating point from 1 ms of transient with the supplies on, in 2 us steps, and no
+* gmin or source stepping, which find no solution among the kick's and comparators' latches.
+* The run fails when SENS_P ends more than 5 mV off VREF.
 optran 0 0 0 2u 1m 0
 set op_ok = 0
 op

@@ -527,3 +527,29 @@ p units) held every sample within 18.7 to 26.5 ms at both corners, but the whole
 found no operating point in test mode at ff_hot with it, and its sink's output resistance
 fell from about 158 to 95 GOhm. The channel keeps the landed source, and the centring is
 listed as open.
+
+Loop operating point with the replicas on SENS_P
+------------------------------------------------
+
+With the fault comparators' replicas moved from VREF to each loop's SENS_P in ``loop_ac``, gmin
+and source stepping also failed at tt (8900 iterations spent at 100 nA before the transient
+start). A transient start from zero without the first Newton try (``optran 1 0 0``) took half
+the steps at 100 nA for the same figures, but stopped with too small a time step at 1 uA and
+ran for over ten minutes at 10 uA, and a supply ramp inside the transient left VG at 0.14 V.
+The bench keeps its 1 ms transient start. The replicas and the wells put about 1.2 nA onto
+SENS_P at ff_hot, and ``loop_low`` trims the wire's DC current once, so that each follower
+carries its 3, 10 or 30 nA within 2 %. Its first version, ``benches/f1_loop.sp``, took its
+operating point from a bare ``ac`` with node sets and no check, which at ss_cold landed where
+the loop did not regulate (49 Hz and 100 degrees at every current).
+
+Fault runs from each other's solution
+-------------------------------------
+
+Each fault run's operating point took about 3000 iterations of gmin stepping from the node
+set on VG. The 20 nA run at each turn now starts from every node of the 2 nA run's solution,
+which ngspice prints, and needs about 40 Newton steps. With VG left at its fixed node set and
+every other node taken from that solution, Newton failed at the top turn even so, because the
+two wires' solutions differ mainly in VG (about 0.1 V). The top turn's runs cannot start from
+the bottom turn's solution, which still needed gmin stepping. The saving is about 25 % of the
+bench (``signoff sim signoff/channel.toml fault --corner tt --samples 0``, 84 against about 64
+CPU-s by iteration count; the machine was loaded, so the measured seconds varied by 40 %).
