@@ -553,3 +553,15 @@ two wires' solutions differ mainly in VG (about 0.1 V). The top turn's runs cann
 the bottom turn's solution, which still needed gmin stepping. The saving is about 25 % of the
 bench (``signoff sim signoff/channel.toml fault --corner tt --samples 0``, 84 against about 64
 CPU-s by iteration count; the machine was loaded, so the measured seconds varied by 40 %).
+
+Turns upset with the extracted fault comparators
+------------------------------------------------
+
+In the clean-clone run with fault_comp simulated from its extracted layout (about 180 fF of
+wiring on each of its bias inputs against 10 fF estimated), the ramp latch turned at 2.79 V
+instead of 3.4 V in gap_10u at tt, at the 10 uA wire's forward kick, and in mismatch sample 3
+of gap_100n CH made three edges at the first bottom turn. Both benches read no gap. The same
+benches passed with the schematic in every earlier run. The cause is not found. The fault
+comparators share the bias block with the window comparators, and both failures fall on a
+turn or a kick. The channel benches simulate fault_comp's schematic again, while
+``signoff/core.toml`` signs off its drawing.

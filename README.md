@@ -17,8 +17,9 @@ ports and timing, and the main curves. Every analog block
 is a hand-written transistor-level subcircuit under `circuits/`. The core (follower pair,
 hold OTA with a common-centroid input pair, crossing comparator) is drawn in Magic by
 `layout/core.tcl`, and the fault comparators by `layout/fault_comp.tcl`, from the kit's device
-generators with the procedures of `layout/common.tcl`. Every channel bench simulates their
-extracted netlists. A lean crossing kick, `circuits/crossing_kick_lean.spice`, is a candidate
+generators with the procedures of `layout/common.tcl`. Every channel bench simulates the
+core's extracted netlist. The fault comparators' drawing is signed off in `signoff/core.toml`,
+but the channel benches still simulate their schematic (see `signoff/pending`). A lean crossing kick, `circuits/crossing_kick_lean.spice`, is a candidate
 that the channel does not use yet (see `signoff/pending`).
 
 ```
