@@ -253,9 +253,10 @@ calculations on the plan).
      - The core bench switched CH 50 us after the turn and tied the replicas to VREF.
      - serious
      - CH now follows 1 us after each turn and the replicas sit on SENS_P, as in the channel.
-       With it, the landed kick at ss_cold fires 9.7 mV of ramp early at the 100 nA wire's
-       backward crossing and XFLAG makes three edges there.
-     - Rows core_flags_100n and core_trigger_symmetry (pending at ss_cold).
+       In one run with the extracted fault comparators, the landed kick at ss_cold fired
+       9.7 mV of ramp early at the 100 nA wire's backward crossing and XFLAG made three edges
+       there; with their schematic it gives two.
+     - Rows core_flags_100n and core_trigger_symmetry (the latter pending).
    * - T7
      - startup counts only the ramp's turns, and its settling figure stops at a 20 ms window.
      - serious
