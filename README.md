@@ -43,39 +43,40 @@ fault_comp as drawn. `make layout-plot` makes it from the layouts under `build/l
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 95a4451, empty HOME,
+Every figure below comes from one clean-clone run of `.ci/run` (commit 979f51a, empty HOME,
 no other simulation on the machine), whose `signoff run signoff/channel.toml` simulated the
 core extracted from its layout and every other block as its schematic, at tt (5.0 V, 27 C),
 ss_cold (ss, 4.5 V, 0 C, passives high) and ff_hot (ff, 5.5 V, 70 C, passives low). Worst is
-the value farthest from the limit, with the corner or sample where it was read, and least and
-greatest span all corners and samples. Every gap figure is the worst code over the 32 ways of
-rounding the five edge counts. The Status column is signoff's own wording, which says
-schematic because every block but the core is simulated as its schematic. The model rows
-compare the channel model with a transistor run of the whole channel, and the logic rows come
-from the Icarus bench and the OpenROAD flow, which simulate no transistor corner.
+the value farthest from the limit, with the corner, sample or point where it was read, and
+least and greatest span all corners, samples and points. Every gap figure is the worst code
+over the 32 ways of rounding the five edge counts, except the unquantised rows. The Status
+column is signoff's own wording, which says schematic because every block but the core is
+simulated as its schematic. The model rows compare the channel model with a transistor run of
+the whole channel, and the logic rows come from the Icarus bench and the OpenROAD flow, which
+simulate no transistor corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | gap error, 1 uA sensor, typical corner | at least -20, at most 20 | -3 | mV | tt | -3 | -3 | met on the schematic |
-| gap error, 1 uA sensor | at least -20, at most 20 | -5 | mV | ff_hot | -5 | -3 | met on the schematic |
+| gap error, 1 uA sensor | at least -20, at most 20 | -6 | mV | ff_hot | -6 | -3 | met on the schematic |
 | gap error, 100 nA sensor | at least -20, at most 20 | -7 | mV | ff_hot | -7 | -4 | met on the schematic |
 | gap error, 10 uA sensor | at least -20, at most 20 | -6 | mV | ff_hot | -6 | -4 | met on the schematic |
 | gap error, 100 nA sensor (stretch) | at least -10, at most 10 | -7 | mV | ff_hot | -7 | -4 | met on the schematic (stretch) |
 | gap error, 10 uA sensor (stretch) | at least -10, at most 10 | -6 | mV | ff_hot | -6 | -4 | met on the schematic (stretch) |
 | crossing-flag edges per ramp period, 100 nA sensor | at least 2, at most 2 | 2 | edges per period | tt | 2 | 2 | met on the schematic |
 | crossing-flag edges per ramp period, 10 uA sensor | at least 2, at most 2 | 2 | edges per period | tt | 2 | 2 | met on the schematic |
-| rising half, deviation from the line through its ends | at most 0.1 | 0.05236 | % of span | ff_hot | 0.030803 | 0.05236 | met on the schematic |
-| falling half, deviation from the line through its ends | at most 0.1 | 0.064383 | % of span | tt | 0.054853 | 0.064383 | met on the schematic |
+| rising half, deviation from the line through its ends | at most 0.1 | 0.052348 | % of span | ff_hot | 0.030808 | 0.052348 | met on the schematic |
+| falling half, deviation from the line through its ends | at most 0.1 | 0.064476 | % of span | tt | 0.055306 | 0.064476 | met on the schematic |
 | 2 nA wire flagged at both ramp ends | at least 2, at most 2 | 2 | polarities | tt | 2 | 2 | met on the schematic |
 | 20 nA wire passed at both ramp ends | at least 2, at most 2 | 2 | polarities | tt | 2 | 2 | met on the schematic |
 | 2 nA wire flagged, mismatch samples | at least 2, at most 2 | 2 | polarities | tt sample 1 | 2 | 2 | met on the schematic |
 | 20 nA wire passed, mismatch samples | at least 2, at most 2 | 2 | polarities | tt sample 1 | 2 | 2 | met on the schematic |
-| regulation loop phase margin, 100 nA to 10 uA | at least 45 | 68.297 | deg | ff_hot isens=1e-07 | 68.297 | 89.196 | met on the schematic |
+| regulation loop phase margin, 100 nA to 10 uA | at least 45 | 67.829 | deg | ff_hot isens=1e-07 | 67.829 | 89.193 | met on the schematic |
 | ramp buffer phase margin, 100 nA to 10 uA | at least 45 | 78.418 | deg | ff_hot isens=1e-07 | 78.418 | 83.044 | met on the schematic |
 | ramp turnarounds after power-up with the capacitor discharged | at least 2 | 2 | turnarounds | ss_cold | 2 | 4 | met on the schematic |
 | gap read in test mode | at least -15, at most 15 | 9 | mV | ff_hot | 6 | 9 | met on the schematic |
-| supply current without the sensor's, typical | at most 120 | 44.475 | uA | tt | 44.475 | 44.475 | met on the schematic |
-| model gap minus transistor gap, 100 nA sensor | at least -5, at most 5 | -1.1691 | mV | ff_hot | -1.1691 | -0.76714 | met on the schematic |
+| supply current without the sensor's, typical | at most 120 | 44.474 | uA | tt | 44.474 | 44.474 | met on the schematic |
+| model gap minus transistor gap, 100 nA sensor | at least -5, at most 5 | -1.4766 | mV | ff_hot | -1.4766 | -0.68949 | met on the schematic |
 | logic bench failures against the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | unknown output bits after reset | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners | at least 0 | 7810.3 | ns | tt | 7810.3 | 7810.3 | met |
@@ -84,14 +85,14 @@ from the Icarus bench and the OpenROAD flow, which simulate no transistor corner
 | CH edges at each ramp turn, 100 nA wire | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
 | CH edges at each ramp turn, 10 uA wire | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
 | CH edges at each ramp turn after power-up | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
-| rising half | at least 18, at most 28 | 18.627 | ms | ff_hot | 18.627 | 25.236 | met on the schematic |
-| falling half | at least 18, at most 28 | 18.48 | ms | ff_hot | 18.48 | 25.396 | met on the schematic |
-| rising half in test mode | at least 4.5 | 4.6731 | ms | ff_hot | 4.6731 | 6.3263 | met on the schematic |
-| falling half in test mode | at least 4.5 | 4.6347 | ms | ff_hot | 4.6347 | 6.367 | met on the schematic |
+| rising half | at least 18, at most 28 | 18.627 | ms | ff_hot | 18.627 | 25.237 | met on the schematic |
+| falling half | at least 18, at most 28 | 18.48 | ms | ff_hot | 18.48 | 25.398 | met on the schematic |
+| rising half in test mode | at least 4.5 | 4.6731 | ms | ff_hot | 4.6731 | 6.3258 | met on the schematic |
+| falling half in test mode | at least 4.5 | 4.6347 | ms | ff_hot | 4.6347 | 6.3671 | met on the schematic |
 | gap error, 100 nA wire, mismatch samples | at least -20, at most 20 | -8 | mV | tt sample 8 | -8 | -2 | met on the schematic |
-| spread of the unquantised gap over the mismatch samples | at most 3.3 | 2.0446 | mV | tt, sigma of 10 samples | 2.0446 | 2.0446 | met on the schematic (stretch) |
-| rising half, mismatch samples | at least 18, at most 28 | 21.179 | ms | tt sample 2 | 21.179 | 22.469 | met on the schematic |
-| falling half, mismatch samples | at least 18, at most 28 | 21.281 | ms | tt sample 2 | 21.281 | 22.569 | met on the schematic |
+| spread of the unquantised gap over the mismatch samples | at most 3.3 | 2.0401 | mV | tt, sigma of 10 samples | 2.0401 | 2.0401 | met on the schematic (stretch) |
+| rising half, mismatch samples | at least 18, at most 28 | 21.18 | ms | tt sample 2 | 21.18 | 22.471 | met on the schematic |
+| falling half, mismatch samples | at least 18, at most 28 | 21.283 | ms | tt sample 2 | 21.283 | 22.572 | met on the schematic |
 | rising half of the model, from the ramp blocks | at least 18, at most 28 | 18.619 | ms | ff_hot | 18.619 | 25.224 | met on the schematic |
 | falling half of the model, from the ramp blocks | at least 18, at most 28 | 18.47 | ms | ff_hot | 18.47 | 25.386 | met on the schematic |
 | largest number of kick pulses at one crossing, 100 nA and 10 uA wires and test resistor | at most 1 | 1 | pulses per crossing | tt | 1 | 1 | met on the schematic |
@@ -102,16 +103,56 @@ from the Icarus bench and the OpenROAD flow, which simulate no transistor corner
 | XFLAG edges through both crossings, 10 uA wire | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
 | XFLAG edges through both crossings, test resistor at 360 V/s | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
 | XFLAG edges after VG starts on the wrong side of the dead zone | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
+| hold loop phase margin, 3 to 30 nA in the follower with the 100 nA wire's slope, both directions | at least 45 | 52.058 | deg | ff_hot ifol=1e-08 | 52.058 | 60.839 | met on the schematic |
+| forward against backward trigger error, worst of the 100 nA, 10 uA and test cases | at least 0.8 | 0.57455 | smaller over larger | ff_hot | 0.57455 | 0.6018 | missed on the schematic |
+| VG past the crossing comparator's trip point where the kick ends, both directions, normal and test mode | at least 20 | 86.534 | mV | ff_hot | 86.534 | 371.93 | met on the schematic |
+| forward against backward trigger error, 10 uA and test cases, mismatch samples | at least 0.8 | 0.10571 | smaller over larger | tt sample 1 | 0.10571 | 0.98848 | missed on the schematic |
+| VG past the crossing comparator's trip point where the kick ends, 10 uA and test cases, mismatch samples | at least 20 | 237.82 | mV | tt sample 6 | 237.82 | 263.7 | met on the schematic |
+| time after which SENS_P stays within 10 mV of VREF after power-up, 1 ms about each crossing left out | at most 10 | 0.29384 | ms | ss_cold | 0.20894 | 0.29384 | met on the schematic |
+| second ramp turn after power-up, at least a tenth of the 110 ms run before its end | at most 99 | 90.938 | ms | ss_cold | 53.841 | 90.938 | met on the schematic |
+| unquantised gap error, 100 nA wire | at least -2.5, at most 2.5 | -5.0034 | mV | ff_hot | -5.0034 | -3.0924 | missed on the schematic (stretch) |
+| unquantised gap error, 1 uA wire | at least -2.5, at most 2.5 | -3.3337 | mV | ff_hot | -3.3337 | -1.9958 | missed on the schematic (stretch) |
+| unquantised gap error, 10 uA wire | at least -2.5, at most 2.5 | -4.5695 | mV | ff_hot | -4.5695 | -2.7612 | missed on the schematic (stretch) |
 
-That run ended SIGNOFF PASS for `signoff/channel.toml`, with every row met and
-`signoff/pending` empty. Its three planted faults were caught: the unarmed kick
-(core_kick_at_least_once), the p-side ramp copy units on a mistyped net (model_half_up) and
-the swapped half lengths in the logic's gap arithmetic (logic_bench). `signoff run
-signoff/core.toml` in it ended SIGNOFF PASS: DRC in Magic and KLayout, LVS, capacitance
-extraction, one row on each drawn cell at the three corners, and the planted layout fault
-caught. The run took 25.9 minutes on 8 cores. In the fault bench, mismatch samples whose
-operating point fails from the node set on VG are repeated with VG held for the operating
-point, and signoff notes that loop_ac's operating point comes from the bench's 1 ms transient.
+In that run the spec check met every locked row. Its only misses were the project's own rows
+core_trigger_symmetry and core_trigger_symmetry_mismatch, which are listed in
+`signoff/pending`, and a pending row for core_flags_100n that the run met, which was then
+removed. The stretch rows on the unquantised gap error read -5.0 to -2.0 mV against +/-2.5 mV.
+The hold loop keeps at least 52.1 degrees of phase margin at 3 to 30 nA in the follower with
+the 100 nA wire's slope (ff_hot, 10 nA). The run's fault checks and `signoff run
+signoff/core.toml` had not finished when these figures were written, so their verdicts and the
+run's total time come from the CI of the submission, not from this page.
+
+### Run time
+
+The total wall and CPU time of that run are not known, because it was still in its fault checks
+when this page was written. The clean-clone run before it (commit 217410e, with the extracted
+fault comparators, which stopped after the spec check of `signoff/channel.toml` failed) took
+286.6 CPU-minutes (284.2 user, 2.4 system), against the 120 that a 2-core machine allows, which
+is listed in `signoff/pending`. Each
+bench's minutes below are the summed run times of its run folders (every ngspice run is one
+thread), from the folders' file times, made by `python3 scripts/bench_times.py
+build/signoff/channel/spec` on that run. Runs that shared the machine's 8 cores with more than
+7 others would read longer than their CPU time, so take them as an upper bound.
+
+| Bench | Minutes |
+|---|---|
+| fault | 69.2 |
+| gap_100n | 61.2 |
+| loop_low | 34.2 |
+| loop_ac | 28.0 |
+| startup | 27.3 |
+| core_mc | 23.5 |
+| core | 18.0 |
+| model | 16.9 |
+| test_mode | 16.6 |
+| gap_1u | 13.1 |
+| gap_10u | 13.0 |
+| flow | 10.0 |
+| model_blocks | 1.5 |
+| buffer_ac | 0.1 |
+| logic | 0.1 |
+| all | 332.6 |
 
 Outside CI (schematics, except the extracted core in the last run of `make corner-crossings`
 and in `make model-sweep`), `make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30
