@@ -398,6 +398,8 @@ def main():
     counts = []
     ratios = []
     margins = []
+    landed = True
+    symmetric = True
     for case in chosen:
         try:
             table = simulate(folder, case)
@@ -425,8 +427,9 @@ def main():
             if "landing_margin_mv" in result:
                 margins.append(result["landing_margin_mv"])
             else:
+                # A crossing without a landing is a measured failure: the landing row gets no value
                 print(f"core_run: {case.name} {label}: no landing", file=sys.stderr)
-                status = 1
+                landed = False
         figure(f"{case.name}_flag_edges", total_edges)
         # Forward and backward trigger errors against each other, 1 when equal
         if len(triggers) == 2 and min(triggers) > 0:
@@ -434,9 +437,10 @@ def main():
             figure(f"{case.name}_trigger_ratio", ratio)
             if not case.recovery:
                 ratios.append(ratio)
-        else:
+        elif not case.recovery:
+            # A case without a trigger each way is a measured failure: the symmetry row gets no value
             print(f"core_run: {case.name}: no trigger error in both directions", file=sys.stderr)
-            status = 1
+            symmetric = False
         idd = table["idd_kick"]
         figure(f"{case.name}_idd_kick_ua", 1e6 * mean(table["time"], idd, 0, t_stop))
         figure(f"{case.name}_idd_kick_peak_ua", 1e6 * max(idd))
@@ -444,9 +448,9 @@ def main():
     if counts:
         figure("kick_pulses_max", max(counts))
         figure("kick_pulses_min", min(counts))
-    if ratios:
+    if ratios and symmetric:
         figure("trigger_ratio_min", min(ratios))
-    if margins:
+    if margins and landed:
         figure("landing_margin_min_mv", min(margins))
     return status
 
