@@ -119,16 +119,14 @@ core_trigger_symmetry and core_trigger_symmetry_mismatch, which are listed in
 `signoff/pending`, and a pending row for core_flags_100n that the run met, which was then
 removed. The stretch rows on the unquantised gap error read -5.0 to -2.0 mV against +/-2.5 mV.
 The hold loop keeps at least 52.1 degrees of phase margin at 3 to 30 nA in the follower with
-the 100 nA wire's slope (ff_hot, 10 nA). The run's fault checks and `signoff run
-signoff/core.toml` had not finished when these figures were written, so their verdicts and the
-run's total time come from the CI of the submission, not from this page.
+the 100 nA wire's slope (ff_hot, 10 nA). The run's fault checks caught the ramp and logic faults but not the unarmed kick, because the
+core bench then exited with an error in place of a miss, which the next commit mends.
 
 ### Run time
 
-The total wall and CPU time of that run are not known, because it was still in its fault checks
-when this page was written. The clean-clone run before it (commit 217410e, with the extracted
-fault comparators, which stopped after the spec check of `signoff/channel.toml` failed) took
-286.6 CPU-minutes (284.2 user, 2.4 system), against the 120 that a 2-core machine allows, which
+That run took 51.3 minutes of wall time and 345.6 CPU-minutes (343.0 user, 2.5 system) on 8
+cores and stopped before `signoff run signoff/core.toml`, because the fault check of
+`signoff/channel.toml` failed. That is far over the 120 CPU-minutes that a 2-core machine allows, which
 is listed in `signoff/pending`. Each
 bench's minutes below are the summed run times of its run folders (every ngspice run is one
 thread), from the folders' file times, made by `python3 scripts/bench_times.py
