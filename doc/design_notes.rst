@@ -565,3 +565,13 @@ benches passed with the schematic in every earlier run. The cause is not found. 
 comparators share the bias block with the window comparators, and both failures fall on a
 turn or a kick. The channel benches simulate fault_comp's schematic again, while
 ``signoff/core.toml`` signs off its drawing.
+
+Planted kick fault read as a bench error
+----------------------------------------
+
+In the clean-clone run of commit 979f51a the planted fault ``kick_arming`` was not caught.
+With the kick unarmed, the core bench found no trigger at the 100 nA wire's crossings and
+exited with 1, so every row of the bench, core_kick_at_least_once among them, had no value,
+and signoff counts that as no catch. A case without a landing or without a trigger each way
+is now a measured miss: the bench exits 0, prints its pulse counts, and leaves only the
+landing and symmetry rows without a value.
