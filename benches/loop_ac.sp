@@ -65,10 +65,10 @@ vinj2 inj2 0 dc 0 ac 1
 .save v(sp1) v(spin1) v(sp2) v(spin2) v(vg1) v(vg2) v(vref)
 
 .control
-* Take the operating point from 1 ms of transient with the supplies on, in 2 us steps, and no
+* Take the operating point from 0.3 ms of transient with the supplies on, in 5 us steps, and no
 * gmin or source stepping, which find no solution among the kick's and comparators' latches.
 * The run fails when SENS_P ends more than 5 mV off VREF.
-optran 0 0 0 2u 1m 0
+optran 0 0 0 5u 0.3m 0
 set op_ok = 0
 op
 if abs(v(sp1) - v(vref)) < 5e-3
@@ -81,7 +81,7 @@ if $op_ok = 0
   echo "error: no operating point with SENS_P at VREF"
   quit 1
 end
-ac dec 40 1 1e9
+ac dec 20 1 1e9
 
 * loop gain T = -v(sp)/v(spin), phase margin at |T| = 1
 let fail = 0

@@ -70,10 +70,10 @@ vinj2 inj2 0 dc 0 ac 1
 .save v(ifol_ref) v(sp1) v(spin1) v(sp2) v(spin2) v(vg1) v(vg2) v(vref) i(vfol1) i(vfol2)
 
 .control
-* Take the operating point from 1 ms of transient, as loop_ac does, then trim each wire by its
-* follower's shortfall and solve again. The run fails unless both loops hold SENS_P within 5 mV
-* of VREF with each follower within 2% of ifol.
-optran 0 0 0 2u 1m 0
+* Take the operating point from 1 ms of transient, as loop_ac does, then trim each wire by
+* its follower's shortfall and solve again. The run fails unless both loops hold SENS_P within
+* 5 mV of VREF with each follower within 2% of ifol.
+optran 0 0 0 5u 1m 0
 op
 let ifol_a = v(ifol_ref)
 let wire_src = 2*ifol_a - i(vfol1)
@@ -106,7 +106,7 @@ if $op_ok = 0
   echo "error: no operating point with SENS_P at VREF and the followers at ifol"
   quit 1
 end
-ac dec 40 1 1e9
+ac dec 20 1 1e9
 
 * loop gain T = -v(sp)/v(spin), phase margin at |T| = 1
 let fail = 0

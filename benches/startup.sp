@@ -33,7 +33,7 @@ xchan vdd 0 vddl vref vlo vhi ibias test sens_p sens_n ch xflag fault_n fault_p 
 * every node starts at 0 V
 * The run lasts 110 ms. At ss_cold the ramp source's ten-unit stacks charge their own nodes
 * from 0 V with their 4.5 nA for about 18 ms before the capacitor moves, so the power-up half
-* ends near 66 ms and the second turn comes near 91 ms, more than a tenth of the run before its end.
+* ends near 67 ms and the second turn comes near 94 ms, more than a tenth of the run before its end.
 .save v(xchan.vcap) v(sens_p) v(vref) v(ch) v(xflag) v(vddl)
 .tran 1u 110m 0 10u uic
 

@@ -13,12 +13,19 @@ Channel gap in test mode, 1 MOhm resistor
 .nodeset v(xchan.vg)=3.2
 
 .save v(ch) v(xflag) v(xchan.vg) v(vref) v(xchan.xswitch.rt) v(sens_p) v(vddl) i(vdd) i(vddl)
-.tran 0.2u 14m 0 2u
+.tran 0.2u 20m 0 5u
 
 .control
 set wr_singlescale
 set wr_vecnames
+* Stop at the CH rise that closes the period (the first rise after 8 ms, since no test half
+* of 4 to 8 ms leaves CH high there), then run on 1.5 ms for the edges of that turn
+stop when time > 8m when v(ch) > 0.6
 run
+let stop_at = time[length(time) - 1] + 1.5e-3
+delete all
+stop when time > $&stop_at
+resume
 let vg = v(xchan.vg)
 let sens_n = v(xchan.xswitch.rt)
 let idd = -i(vdd) - i(vddl)

@@ -176,17 +176,19 @@ xmpstc pstd pcas pst vdd sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 ad=7.2 as=7.2 pd=
 xmpston psad test_hb pstd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  ; test mode
 xmpstoff vss test_h pstd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2  ; dump
 
-* Ramp capacitor, 10 x 5 pF
-xccap0 vcap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccap1 vcap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccap2 vcap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccap3 vcap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccap4 vcap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccap5 vcap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccap6 vcap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccap7 vcap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccap8 vcap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccap9 vcap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* Ramp capacitor, 10 x 5.2 pF
+* Sides of 51 um lengthen every half by 4 % over 50 um, which puts the mismatch runs of both
+* ss_cold and ff_hot inside 18 to 28 ms, with every test half at 4.5 ms or longer.
+xccap0 vcap vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+xccap1 vcap vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+xccap2 vcap vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+xccap3 vcap vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+xccap4 vcap vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+xccap5 vcap vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+xccap6 vcap vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+xccap7 vcap vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+xccap8 vcap vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51
+xccap9 vcap vss sky130_fd_pr__cap_mim_m3_1 w=51 l=51
 
 * Wire loads. Stack nodes share diffusions and carry none.
 cw_ib ib vss 10f

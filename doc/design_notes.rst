@@ -525,8 +525,14 @@ derived from IBIAS can follow. The ten-unit series stacks drift about 7 % agains
 parallel diode from 0 to 70 C. A rebuilt source (every output a stack of the same W/L 1/10
 p units) held every sample within 18.7 to 26.5 ms at both corners, but the whole channel
 found no operating point in test mode at ff_hot with it, and its sink's output resistance
-fell from about 158 to 95 GOhm. The channel keeps the landed source, and the centring is
-listed as open.
+fell from about 158 to 95 GOhm. The channel kept the landed source.
+
+The spread over both corners' samples, 17.54 to 26.75 ms, fits the 18 to 28 ms range with
+4.7 % to spare, so the halves were centred by scale alone. Each of the ten capacitor units
+now has 51 um sides in place of 50, 4 % more capacitance, and the samples lie within 24.56
+to 27.81 ms at ss_cold (``make ramp-mismatch``) and 18.24 to 20.30 ms at ff_hot (``make
+ramp-mismatch-fast``), with test halves of 4.54 ms or more, both on the schematic and
+recorded. The margins are 0.19 ms at the top and 0.24 ms at the bottom.
 
 Loop operating point with the replicas on SENS_P
 ------------------------------------------------
@@ -563,8 +569,15 @@ instead of 3.4 V in gap_10u at tt, at the 10 uA wire's forward kick, and in mism
 of gap_100n CH made three edges at the first bottom turn. Both benches read no gap. The same
 benches passed with the schematic in every earlier run. The cause is not found. The fault
 comparators share the bias block with the window comparators, and both failures fall on a
-turn or a kick. The channel benches simulate fault_comp's schematic again, while
-``signoff/core.toml`` signs off its drawing.
+turn or a kick. The channel benches simulated fault_comp's schematic again for one run,
+while ``signoff/core.toml`` signed off its drawing.
+
+With KLU in place of the sparse solver (CI over its CPU budget) and the ramp capacitor 4 %
+larger, the extracted cell ran both cases clean: gap_10u at tt read -4 mV with one CH edge
+per turn, and gap_100n at tt and its mismatch samples 1 to 3 read -5 to +4 mV with one CH
+edge per turn (``signoff sim`` on a copy of ``signoff/channel.toml`` with fault_comp's
+layout key, extracted core). Whether the sparse solver caused the upset was not shown. The
+channel benches simulate the extracted fault_comp again.
 
 Planted kick fault read as a bench error
 ----------------------------------------
@@ -575,3 +588,33 @@ exited with 1, so every row of the bench, core_kick_at_least_once among them, ha
 and signoff counts that as no catch. A case without a landing or without a trigger each way
 is now a measured miss: the bench exits 0, prints its pulse counts, and leaves only the
 landing and symmetry rows without a value.
+
+CI over its CPU budget
+----------------------
+
+The clean-clone run of commit 979f51a took 345.6 CPU-minutes against the 120 that a 2-core
+machine allows. A profile of one gap_1u run at tt (ngspice's ``rusage``) put about 8 s into
+the operating point and almost all of the transient into loading the device models, at about
+4.5 Newton iterations per time step, with the sparse solver. Half of the 13 000 time points
+were bounded by the 5 us maximum step, but the events (the start, the crossings and the turns)
+took most of the iterations. Three changes were measured on that run
+(``signoff sim signoff/channel.toml gap_1u --corner tt``, extracted core, on a loaded
+machine):
+
+- KLU in place of the sparse solver: 118 against 230 CPU-s, with the unquantised gap error
+  within 0.03 mV (-2.02 against -2.00 mV). Every configured simulation now uses it.
+- A 10 us maximum step: 106 CPU-s, so only 10 % more, and the gap benches keep 5 us.
+- The default relative tolerance of 1e-3: 161 CPU-s with the sparse solver, and the run lost
+  its falling crossing (no XFLAG fall inside the falling half), so 1e-4 stays.
+
+The fault bench then took 56 CPU-s at tt (``signoff sim signoff/channel.toml fault --corner
+tt``), against 126 CPU-s per run in the clean-clone run. test_mode stops at the closing turn
+as the gap benches do and steps at 5 us at most (116 against 135 CPU-s at tt, unquantised
+gap 5.42 against 5.39 mV). The AC sweeps of loop_ac and loop_low take 20 points per decade
+(loop_low at tt and 10 nA: the same phase margins within 0.001 degrees as with 40). A plain
+operating point without a transient found no solution in loop_ac at 1 uA and 10 uA at every
+corner and in loop_low at 5 of 6 points at ss_cold and ff_hot. loop_ac now takes its operating
+point from 0.3 ms of transient in 5 us steps, which gave the same margins at the 9 points as
+the 1 ms in 2 us steps (67.8 degrees worst, at ff_hot and 100 nA). In loop_low 0.3 ms left the
+sourcing loop at 3 nA 29 mV off VREF at ss_cold, so it keeps 1 ms, in 5 us steps (52.1
+degrees worst, at ff_hot and 10 nA, as before).
