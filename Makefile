@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/*_tb.sp)
 
-.PHONY: all model layout layout-plot channel test unit signoff f1 blocks ramp-mismatch ramp-mismatch-fast kick-lean corner-crossings jitter \
+.PHONY: all model layout layout-plot channel test unit signoff f1 blocks ramp-mismatch ramp-mismatch-fast corner-crossings jitter \
         model-parameters cases model-sweep model-sweep-record plots clean
 
 all: channel
@@ -78,17 +78,6 @@ ramp-mismatch: $(OSDI)
 
 ramp-mismatch-fast: $(OSDI)
 	$(call ramp_mismatch,ff_hot,doc/ramp_mismatch_ff_hot_runs.txt)
-
-# Core bench on the lean kick candidate at every corner, outside CI
-# The configuration is the channel's with the candidate in place of crossing_kick, made in build/.
-KICK_LEAN := build/kick_lean/channel.toml
-kick-lean: $(OSDI) $(LAYOUTS)
-	@mkdir -p $(dir $(KICK_LEAN))
-	sed 's#^\[library\]#[[cell]]\nname = "crossing_kick"\nschematic = "circuits/crossing_kick_lean.spice"\n\n[library]#' \
-	  signoff/channel.toml > $(KICK_LEAN)
-	{ echo "make kick-lean: signoff sim $(KICK_LEAN) core --corner tt,ss_cold,ff_hot --samples 0 (candidate kick schematic, core extracted)"; \
-	  signoff sim $(KICK_LEAN) core --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/kick_lean/core; } 2>&1 \
-	  | tee doc/kick_lean_runs.txt
 
 # Block testbenches at the crossings of the supply, temperature and passive ranges, outside CI
 CROSSINGS := ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high

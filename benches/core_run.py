@@ -16,7 +16,9 @@ LEAD = 0.7e-3
 # The 100 nA case arms the kick as long before each crossing as the channel does (1.2 V of
 # ramp at 90 V/s), so that an armed state which leaks away shows in the count of pulses.
 CHANNEL_LEAD = 1.2 / 90.0
-POST = 0.25e-3
+# The run goes on 0.6 ms past each ideal crossing, which holds a crossing that the hold OTA's
+# offset (up to about 50 mV at SENS_P over mismatch) moves later at 90 V/s.
+POST = 0.6e-3
 FAST_RATE = 3000.0
 # CH follows each turn within about 1 us in the channel, so the bench switches it 1 us after.
 SETTLE = 1e-6
@@ -131,29 +133,14 @@ echo "hold_sens_p = $&v(sens_p)"
 """
 
 
-# Probes of the kick: its start state, the nodes that drive VG and the sampling window.
-# The netlist under test may hold the channel's kick or the lean candidate beside it.
-KICK_PROBES = {
-    "channel": {"start": "v(xkick.done_b)=0 v(xkick.run)=0 v(xkick.ready)=0 v(xkick.ka)=0",
-                "drive": ["xkick.run"], "window": "xkick.wbuf"},
-    "lean": {"start": "v(xkick.done_k)=0 v(xkick.run)=0",
-             "drive": ["xkick.dn", "xkick.up"], "window": "xkick.window"},
-}
-
-
-def kick_probes():
-    """The probe set of the kick in $SIGNOFF_NETLIST, told apart by the lean kick's done_k node."""
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    start = text.find(".subckt crossing_kick")
-    if start < 0:
-        raise MeasureError("the netlist holds no crossing_kick")
-    body = text[start:text.find(".ends", start)]
-    return KICK_PROBES["lean" if " done_k " in body else "channel"]
+# Probes of the kick: its start state, the nodes that drive VG and the sampling window
+KICK_PROBES = {"start": "v(xkick.done_k)=0 v(xkick.run)=0",
+               "drive": ["xkick.dn", "xkick.up"], "window": "xkick.window"}
 
 
 def deck(case, vg, sens_p):
     points, ch_rise, ch_fall, _, _, t_stop = schedule(case)
-    probes = kick_probes()
+    probes = KICK_PROBES
     saved = " ".join(f"v({node})" for node in probes["drive"] + [probes["window"]])
     ch = [(0, 0), (ch_rise, 0), (ch_rise + 20e-9, 1), (ch_fall, 1), (ch_fall + 20e-9, 0)]
     ch_wave = " ".join(f"{t:.9g} {{{level}*vdd}}" for t, level in ch)
@@ -294,7 +281,7 @@ def simulate(folder, case):
     table = strip_vectors(read_table(work / "core.dat"))
 
     # The kick drives VG while any of its drive nodes is high
-    probes = kick_probes()
+    probes = KICK_PROBES
     table["kick"] = [max(levels) for levels in zip(*(table[node] for node in probes["drive"]))]
     table["window"] = table[probes["window"]]
     return table
@@ -310,10 +297,13 @@ def edges(time, values, level, start, end):
 
 
 def mean(time, values, start, end):
-    picked = [value for moment, value in zip(time, values) if start <= moment <= end]
-    if not picked:
-        raise MeasureError(f"no samples between {start:.6e} and {end:.6e} s")
-    return sum(picked) / len(picked)
+    """Time average from start to end, by the trapezoidal rule over the solver's own points,
+    which crowd where anything moves."""
+    picked = [(moment, value) for moment, value in zip(time, values) if start <= moment <= end]
+    if len(picked) < 2:
+        raise MeasureError(f"fewer than two samples between {start:.6e} and {end:.6e} s")
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(picked, picked[1:]))
+    return area / (picked[-1][0] - picked[0][0])
 
 
 def crossing(table, case, direction, start, end, t_ideal, trips):

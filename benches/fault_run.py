@@ -71,10 +71,10 @@ def starting_lines(turn, hold_vg, vg=None):
     if turn == "bottom":
         return (".ic v(xchan.vcap)=1.69 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0\n"
                 f"{vg_start} v(xchan.vg)={vg or 3.0:.6g}\n"
-                ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0\n")
+                ".ic v(xchan.xkick.done_k)=0 v(xchan.xkick.run)=0\n")
     return (".ic v(xchan.vcap)=3.31 v(xchan.xlatch.qn)=0 v(xchan.xflag5_b)=0\n"
             f"{vg_start} v(xchan.vg)={vg or 2.0:.6g}\n"
-            ".ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0\n")
+            ".ic v(xchan.xkick.done_k)=0 v(xchan.xkick.run)=0\n")
 
 
 def started_nodes(lines):

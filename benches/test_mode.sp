@@ -7,9 +7,10 @@ Channel gap in test mode, 1 MOhm resistor
 * capacitor 20 mV above VLO, CH low
 * Hold XFLAG low and start VG on the NMOS side for the operating point.
 .ic v(xchan.vcap)=1.62 v(xchan.xlatch.q)=0 v(xchan.xflag5)=0
-* Start the kick done, with its armed state low; left free, its state loops gave the operating
-* point no solution at ss_cold and ngspice fell back to a transient start.
-.ic v(xchan.xkick.done_b)=0 v(xchan.xkick.run)=0 v(xchan.xkick.ready)=0 v(xchan.xkick.ka)=0
+* Start the kick done and not run, which holds it off until the first window. Left free, the
+* kick's state loops gave the operating point no solution at ss_cold and ngspice fell back to a
+* transient start.
+.ic v(xchan.xkick.done_k)=0 v(xchan.xkick.run)=0
 .nodeset v(xchan.vg)=3.2
 
 .save v(ch) v(xflag) v(xchan.vg) v(vref) v(xchan.xswitch.rt) v(sens_p) v(vddl) i(vdd) i(vddl)

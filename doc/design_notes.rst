@@ -499,20 +499,83 @@ not flip, but took 1.25 us to set, and a test-mode kick's own disturbance of ``c
 set at ss_cold. Each latch is now set and cleared through full-strength devices and held by a
 loop limited to 200 nA, with 0.1 pF per node.
 
-Lean kick: where it stands
---------------------------
+Lean kick: comparator output held mid-rail
+------------------------------------------
 
-``make kick-lean`` runs the core bench on the candidate at tt, ss_cold and ff_hot with the
-rest of the core extracted, and records the figures in ``doc/kick_lean_runs.txt``. At tt and
-ss_cold every case gave one pulse per crossing and two XFLAG edges. The forward and backward
-trigger errors were 3.4 and 3.7 mV (100 nA wire) and 3.5 and 3.7 mV (10 uA wire) at tt, 3.3
-and 3.2 mV and 3.7 and 3.3 mV at ss_cold, and 7.7 and 6.2 mV in test mode at ss_cold, which is
-0.80 smaller over larger and the worst. Still open: at ff_hot the forward crossings got two
-pulses each and VG was left on the wrong side of the trip point (landing margins down to
--513 mV), at ss_cold the test-mode down-kick stopped 49 mV short of the trip point, and at tt
-and ff_hot the 100 nA wire's forward kick fires 9 to 14 mV of ramp before the wire's crossing.
-The channel keeps ``circuits/crossing_kick.spice`` until the candidate passes every channel
-bench.
+At ff_hot the candidate gave two pulses at each forward crossing and left VG on the wrong side.
+Every 2 x 2 um pfet of the kit carries up to ten times its diode's current once its drain is
+pulled a few volts away, so the comparator's 200 nA pull-up held ``d`` at 1.7 V, the gate
+after it drew 15 uA, and with cross-coupled loads of half the diodes the comparator had no
+hysteresis. ``d`` crept through mid-rail for 12 us, a half-switched release ended the kick at
+its start, and it restarted 0.8 us later. No pfet of the block is 2 x 2 um now, and the
+cross-coupled loads are twice the diodes, for about 25 mV of hysteresis.
+
+Lean kick: latches, release and landing
+---------------------------------------
+
+The core bench at the three corners (``signoff sim`` of the core bench on a copy of
+``signoff/channel.toml`` with the candidate's schematic, extracted core) met these, each fixed
+in the circuit:
+
+- With both sides of each latch loop limited to 200 nA, a landing pulse tens of ns long left
+  done half set at ff_hot. Each latch now has a full-strength inverter and only its keeper is
+  limited.
+- In test mode at ss_cold the 8 uA down-kick pulled SENS_P 40 to 60 mV toward the outgoing
+  follower for 1 to 2 us through the followers' gate capacitance, which read as a release and
+  stopped VG 27 mV above VREF. A release must now persist about 2.5 us, and the window resets
+  that filter.
+- A release half charged on the filter let the kick start while it still read as a release
+  (ff_hot). The release and the start now read ``fired_d`` and the arming reads ``fired_e``,
+  which orders them.
+- The threshold unit switched at the window's own edge and dragged the held gate by 10 mV at
+  ff_hot, so forward and backward read 3.9 and 5.3 mV. The unit now switches from the delayed
+  CH through a limited inverter, about 100 ns after the memory's switch opens.
+- The up-kick's switch turned on before ``up`` rose, so the bench read SENS_P already moved by
+  the kick (5.6 against 7.1 mV backward in test mode). ``up`` is now made first.
+- With the delay node switching near 0.9 V, the falling half's window lasted only 22 us at
+  ff_hot, and at ss_cold the recovery case's window closed while VG still slewed, which lost
+  the forward kick. The delay node now rises on 10 nA and falls on 45 nA into 2.2 pF.
+- The switch's charge sharing pulled the landing nodes for a few ns as it closed, which ended
+  an up-kick at once (ff_hot). Each landing detector now charges 32 fF from 200 nA and ignores
+  the first 0.15 to 0.4 us of a kick.
+- The start state of the benches (run low, done set) armed itself once the filter expired and
+  kicked before the first CH edge (tt and ff_hot, in the first candidate too). The window now
+  sets run and the kick's start clears it.
+- The delay's Schmitt trigger never tripped in one mismatch sample, because its 400 nA limiter
+  had too little margin over the 290 nA it must beat (300 nA at ss_cold without mismatch). The
+  limiter is now 800 nA.
+- Two tries were taken back: keeper limiters shared by both latches let gear jump run high in
+  one 26 ns step, and a single nfet memory switch let the held gate sag 8 mV in 12 ms at
+  ff_hot, which the complementary pair cancels.
+
+The 100 nA wire's forward kick, 9 to 14 mV early in the candidate's first record, is mostly
+the fault comparators' replicas, which leak about 0.5 nA (tt) to 1.3 nA (ff_hot) onto SENS_P.
+Without them (hand runs of the core deck) the shifts were -1.8 and +0.2 mV at tt and -2.9 and
++0.2 mV at ff_hot, against -4.2 and +2.2 and -9.3 and +5.8 mV with them. A threshold of 40 nA
+(about 4.8 mV of OTA error) in place of about 3.4 mV cut the forward shift at tt from -9.3 to
+-4.2 mV.
+
+Lean kick in the channel
+------------------------
+
+The rebuilt kick (172 MOS and 13 MIM devices against 365 and 10) replaced
+``circuits/crossing_kick.spice``. In its last run of the core bench at the three corners every
+case gave one pulse per crossing and two XFLAG edges, trigger ratios of 0.920 or better
+(ff_hot, 100 nA wire) and landing margins of 160 mV or more (ff_hot, test mode). The drop to
+about 150 devices would need the logic restructured and was not done.
+
+Over the core bench's 10 mismatch samples at tt the kick first missed the trigger symmetry in
+4 samples (10 uA wire, ratios 0.12 to 0.58), as the earlier kick had in 4 samples (worst 0.11),
+and in one sample the bench saw no backward XFLAG edge. The hold OTA's offset holds SENS_P up
+to 30 mV from VREF in these samples, which moves the wire's crossing by up to 30 mV of ramp,
+while the bench swept on at its rate for only 0.25 ms past each ideal crossing (23 mV at
+90 V/s) before its fast segment at 3000 V/s. In sample 1 the forward crossing therefore fell
+into the fast segment and the kick fired 40 mV late. The bench now sweeps at the case's rate
+for 0.6 ms past each ideal crossing, and the same 10 samples read ratios of 0.944 or better,
+landing margins of 306 mV or more and one pulse per crossing (``signoff sim
+signoff/channel.toml core_mc --corner tt --samples 10``, extracted core and fault comparators).
+The bench's supply figures are now time averages, where they were averages over the solver's
+points, which crowd at each kick.
 
 Ramp source rebuilt for the fast corner, not adopted
 ----------------------------------------------------
@@ -618,3 +681,17 @@ point from 0.3 ms of transient in 5 us steps, which gave the same margins at the
 the 1 ms in 2 us steps (67.8 degrees worst, at ff_hot and 100 nA). In loop_low 0.3 ms left the
 sourcing loop at 3 nA 29 mV off VREF at ss_cold, so it keeps 1 ms, in 5 us steps (52.1
 degrees worst, at ff_hot and 10 nA, as before).
+
+Test-mode gap read low with the rebuilt kick
+--------------------------------------------
+
+With the rebuilt kick in the channel, test_mode read an unquantised gap error of -6.0 mV at
+tt, -4.5 mV at ss_cold and -11.7 mV at ff_hot, whose worst rounding (-20 mV) broke the +/-15 mV
+limit (``signoff sim signoff/channel.toml test_mode``, extracted core and fault comparators).
+The core bench showed the cause: both test-mode triggers fired early, the forward one by 5.9
+to 6.5 mV of ramp, because the faster kick no longer adds the old one's slow logic delay to a
+threshold of about 7 mV. The test-mode threshold unit went from 18 to about 29 nA (W 1 to 1.6
+um), which gave -0.5 to -1.7 mV forward and +1.3 to +2.2 mV backward in the core bench at the
+three corners, and in test_mode +3.7 mV at tt, +5.7 mV at ss_cold and -1.0 mV at ff_hot
+(worst roundings +8, +12 and +9 mV). A unit of W 2 um read +10.0 and +4.7 mV at tt and
+ff_hot, worst rounding +17 mV.

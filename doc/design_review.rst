@@ -215,25 +215,28 @@ calculations on the plan).
      - CI took 36.0 minutes and 241 CPU-minutes on 8 cores, past CI's 120-minute limit on a
        2-core machine. The fault bench alone took 73 CPU-minutes and loop_ac 17.
      - serious
-     - Operating points of the fault and loop benches started from the other wire's
-       solution and from node sets, never from fewer runs or samples.
-     - The README's table of CPU-minutes per bench from the final clean-clone run.
+     - KLU in place of the sparse solver, the fault bench's 20 nA runs started from the 2 nA
+       run's solution, the loop benches' operating points from shorter transients in 5 us
+       steps with 20 AC points per decade, test_mode stopped at its closing turn and the
+       lean kick, never fewer runs or samples (design notes, CI over its CPU budget).
+     - The README's table of CPU-minutes per bench from the final clean-clone run; listed in
+       ``signoff/pending`` while over 120 CPU-minutes.
    * - T2
      - The kick has 365 MOS and 10 MIM devices and is not drawn, so VG and isns carry
        wire-load estimates.
      - serious
-     - A lean candidate of 209 MOS and 12 MIM devices (``circuits/crossing_kick_lean.spice``)
-       with a clamped, steered current trigger. It is not yet used by the channel, and the
-       kick is not drawn. Both are listed in ``signoff/pending``.
-     - ``make kick-lean`` (``doc/kick_lean_runs.txt``); design notes, Lean kick.
+     - The kick rebuilt with 172 MOS and 13 MIM devices and a clamped, steered current
+       trigger, now the channel's (``circuits/crossing_kick.spice``). It is not drawn yet,
+       which is listed in ``signoff/pending``.
+     - Every channel bench and the core bench's rows; design notes, Lean kick.
    * - T3
      - The gap error is an asymmetry of the trigger and a rate law: SENS_P -1.1 mV off VREF at
        the forward crossing and +2.0 mV at the backward one at tt, up to +5 mV at ss_cold and
        10 uA, and the ff_hot 100 nA flag 14 mV early.
      - serious
-     - Not fixed in the channel's kick. The lean candidate's triggers are within 12 % of
-       each other at tt and ss_cold for both wires (``make kick-lean``).
-     - Rows core_trigger_symmetry and core_trigger_symmetry_mismatch (pending); stretch rows
+     - The rebuilt kick's forward and backward triggers are within 8 % of each other at
+       every corner and within 6 % over 10 mismatch samples.
+     - Rows core_trigger_symmetry and core_trigger_symmetry_mismatch; stretch rows
        gap_100n_exact_stretch, gap_1u_exact_stretch and gap_10u_exact_stretch.
    * - T4
      - Test-mode landing short: with 8 uA through the 4 nA landing copy the up-kick stops
@@ -256,7 +259,9 @@ calculations on the plan).
        In one run with the extracted fault comparators, the landed kick at ss_cold fired
        9.7 mV of ramp early at the 100 nA wire's backward crossing and XFLAG made three edges
        there; with their schematic it gives two.
-     - Rows core_flags_100n and core_trigger_symmetry (the latter pending).
+     - Rows core_flags_100n and core_trigger_symmetry. The bench now also sweeps at the
+       case's rate for 0.6 ms past each crossing, so that the OTA's offset cannot push a
+       crossing into its fast segment.
    * - T7
      - startup counts only the ramp's turns, and its settling figure stops at a 20 ms window.
      - serious
@@ -266,11 +271,10 @@ calculations on the plan).
    * - T8
      - Ramp halves near their floor at ff_hot: 17.6 to 19.5 ms over 30 samples.
      - serious
-     - Not fixed. The MIM capacitor's own corner (about 11.5 % either way) and the stacks'
-       drift over temperature were measured. A rebuilt source centred the halves but lost
-       the test-mode operating point at ff_hot.
+     - The ramp capacitor is 4 % larger, which puts every sample at ss_cold and ff_hot
+       within 18.24 to 27.81 ms and every test half at 4.54 ms or more.
      - ``make ramp-mismatch`` and ``make ramp-mismatch-fast`` (``doc/ramp_mismatch_runs.txt``,
-       ``doc/ramp_mismatch_ff_hot_runs.txt``); listed in ``signoff/pending``.
+       ``doc/ramp_mismatch_ff_hot_runs.txt``).
    * - T9
      - The model's falling-half coefficient has the wrong sign.
      - minor

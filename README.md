@@ -3,7 +3,7 @@
 This IP reads the voltage gap of one memristive silicon-nanowire biosensor on SKY130 5 V
 devices. The wire sits between SENS_P, held at VREF (2.5 V) by a regulation loop, and
 SENS_N, which a triangular ramp sweeps between VLO (1.6 V) and VHI (3.4 V) in halves of
-about 22 ms. The loop's OTA drives the common gate VG of a complementary source-follower
+about 23 ms. The loop's OTA drives the common gate VG of a complementary source-follower
 pair that carries the wire current in subthreshold. At each zero crossing of the wire
 current, a crossing kick carries VG across the pair's dead zone and a hysteretic comparator
 raises or drops XFLAG. The logic times the crossings against the ramp halves on a 102.4 kHz
@@ -18,9 +18,8 @@ is a hand-written transistor-level subcircuit under `circuits/`. The core (follo
 hold OTA with a common-centroid input pair, crossing comparator) is drawn in Magic by
 `layout/core.tcl`, and the fault comparators by `layout/fault_comp.tcl`, from the kit's device
 generators with the procedures of `layout/common.tcl`. Every channel bench simulates the
-core's extracted netlist. The fault comparators' drawing is signed off in `signoff/core.toml`,
-but the channel benches still simulate their schematic (see `signoff/pending`). A lean crossing kick, `circuits/crossing_kick_lean.spice`, is a candidate
-that the channel does not use yet (see `signoff/pending`).
+extracted netlists of the core and the fault comparators. The crossing kick is not drawn yet,
+so the benches simulate its schematic (see `signoff/pending`).
 
 ```
  VREF ─►┌──────────────┐ VG ┌───────────────┐                     ┌──────────┐
@@ -31,7 +30,7 @@ that the channel does not use yet (see `signoff/pending`).
         VG ─► cross_comp ──► XFLAG ───────────────────┼──────────►│          │ test_l
         VG ─► fault_comp (replicas at 7 nA) ─► levels, sampled at each turn  └──────────┘
  TEST ─► test_switch (1 MOhm res_xhigh_po, force and sense switches) ─┤ SENS_N
- IBIAS ─► bias ─► ramp_source (50 pF MIM) ─► ramp_buffer (class AB) ──┘
+ IBIAS ─► bias ─► ramp_source (52 pF MIM) ─► ramp_buffer (class AB) ──┘
                     ▲ CH        │
                     └ ramp_latch ◄── window_comp x2 (VLO, VHI)
 ```
@@ -153,12 +152,10 @@ build/signoff/channel/spec` on that run. Runs that shared the machine's 8 cores 
 | all | 332.6 |
 
 Outside CI (schematics, except the extracted core in the last run of `make corner-crossings`
-and in `make model-sweep`), `make ramp-mismatch` finds halves of 23.6 to 26.7 ms over 30
-samples at ss_cold with test halves of 5.91 ms or more, and `make ramp-mismatch-fast` finds
-rising halves of 17.63 to 19.52 ms and falling halves of 17.54 to 19.04 ms at ff_hot, with
-seven halves under 18 ms and four test halves under 4.5 ms (least 4.37 ms), which is listed in
-`signoff/pending`. `make kick-lean` runs the core bench on the lean kick candidate at the three
-corners (`doc/kick_lean_runs.txt`; figures in the design notes). `make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp
+and in `make model-sweep`), `make ramp-mismatch` finds halves of 24.56 to 27.81 ms over 30
+samples at ss_cold with test halves of 6.14 ms or more, and `make ramp-mismatch-fast` finds
+halves of 18.24 to 20.30 ms at ff_hot with test halves of 4.54 ms or more, so every sample
+lies within 18 to 28 ms. `make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp
 at the trigger and under 0.001 mV at the comparator, `make corner-crossings` runs the block
 benches at the crossings of the supply, temperature and passive ranges
 (`doc/corner_crossing_runs.txt`), and `make model-sweep` runs the model over the wire's peak
@@ -188,7 +185,6 @@ Other targets:
 | `make corner-crossings` | the block testbenches at ff 4.5 V 70 C, at ss with the passives low and at ff with the passives high, recorded in `doc/corner_crossing_runs.txt` |
 | `make ramp-mismatch` | the ramp halves, normal and test mode, over 30 mismatch samples at ss_cold, recorded in `doc/ramp_mismatch_runs.txt` |
 | `make ramp-mismatch-fast` | the same at ff_hot, recorded in `doc/ramp_mismatch_ff_hot_runs.txt` |
-| `make kick-lean` | the core bench on the lean kick candidate at tt, ss_cold and ff_hot, recorded in `doc/kick_lean_runs.txt` |
 | `make jitter` | the XFLAG timing jitter estimated from `.noise`, recorded in `doc/jitter_runs.txt` |
 | `make f1` | VG settling with a 2 nA wire, recorded in `doc/f1_runs.txt` (its loop figures are superseded by the bench loop_low, whose operating point is checked) |
 | `make CORNER=ss_cold` | the 1 uA channel run at another corner |

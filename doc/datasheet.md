@@ -3,7 +3,7 @@
 The channel reads the voltage gap of one memristive silicon-nanowire biosensor. You connect
 the wire between SENS_P and SENS_N. The channel holds SENS_P at VREF (2.5 V) and sweeps SENS_N
 with a triangular ramp between VLO (1.6 V) and VHI (3.4 V), so the wire sees -0.9 V to +0.9 V
-and back in halves of about 22 ms. The wire current reverses once on the way up (the forward
+and back in halves of about 23 ms. The wire current reverses once on the way up (the forward
 crossing) and once on the way down (the backward crossing). The channel raises XFLAG at the
 forward crossing and drops it at the backward one, and CH tells which half is running. The
 readout logic times these edges on a 102.4 kHz clock and reports
@@ -29,7 +29,7 @@ resistor. The logic is synthesisable SystemVerilog for the sky130hd standard cel
         VG ─► cross_comp ──► XFLAG ───────────────────┼──────────►│          │ test_l
         VG ─► fault_comp (replicas at 7 nA) ─► levels, sampled at each turn  └──────────┘
  TEST ─► test_switch (1 MOhm, force and sense switches) ──────────────┤ SENS_N
- IBIAS ─► bias ─► ramp_source (50 pF MIM) ─► ramp_buffer (class AB) ──┘
+ IBIAS ─► bias ─► ramp_source (52 pF MIM) ─► ramp_buffer (class AB) ──┘
                     ▲ CH        │
                     └ ramp_latch ◄── window_comp x2 (VLO, VHI)
 ```
@@ -234,7 +234,7 @@ The drawn hold core (hold_pair, cross_comp and hold_ota with its 7 pF MIM capaci
 ## Test mode
 
 Drive TEST high to connect the 1 MOhm resistor between SENS_P and the ramp buffer. The SENS_N
-pad then floats, the ramp runs on four times its current (halves of about 5.5 ms) and the kick
+pad then floats, the ramp runs on four times its current (halves of about 5.7 ms) and the kick
 current rises fourfold. A resistor has no hysteresis, so a working channel reads a gap of
 0 mV, within +/-15 mV. The logic restarts its count of CH edges when TEST changes, so the
 first test-mode result comes after three CH edges.
