@@ -17,9 +17,9 @@ $(OSDI): models/nanowire.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# Draw the hold core and the fault comparators with Magic into build/layout
+# Draw the hold core, the fault comparators and the crossing kick with Magic into build/layout
 CORE_LAYOUTS := $(foreach cell,hold_pair hold_ota cross_comp,build/layout/$(cell).gds)
-LAYOUTS := $(CORE_LAYOUTS) build/layout/fault_comp.gds
+LAYOUTS := $(CORE_LAYOUTS) build/layout/fault_comp.gds build/layout/crossing_kick.gds
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS)
@@ -31,6 +31,10 @@ $(CORE_LAYOUTS) &: layout/core.tcl layout/common.tcl
 build/layout/fault_comp.gds: layout/fault_comp.tcl layout/common.tcl
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
 	$(MAGIC) layout/fault_comp.tcl
+
+build/layout/crossing_kick.gds: layout/crossing_kick.tcl layout/common.tcl
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	$(MAGIC) layout/crossing_kick.tcl
 
 # Picture of the drawn core for the documents
 layout-plot: $(LAYOUTS)

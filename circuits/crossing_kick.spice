@@ -302,16 +302,4 @@ xku_n3 up ch vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 p
 xiu_p up_b up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xiu_n up_b up vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* Add the wire loads
-cw_isns isns vss 5f
-cw_cmp cmp vss 5f
-cw_hg hg vss 5f
-cw_td td vss 5f
-cw_gn gn vss 5f
-cw_gp gp vss 5f
-cw_kl kl vss 5f
-cw_klu klu vss 5f
-cw_vld vld vss 5f
-cw_vlu vlu vss 5f
-
 .ends

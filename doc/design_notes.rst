@@ -695,3 +695,25 @@ um), which gave -0.5 to -1.7 mV forward and +1.3 to +2.2 mV backward in the core
 three corners, and in test_mode +3.7 mV at tt, +5.7 mV at ss_cold and -1.0 mV at ff_hot
 (worst roundings +8, +12 and +9 mV). A unit of W 2 um read +10.0 and +4.7 mV at tt and
 ff_hot, worst rounding +17 mV.
+
+Kick drawing
+------------
+
+Drawing the kick (``layout/crossing_kick.tcl``, checked with a copy of ``signoff/core.toml``)
+met these faults:
+
+- The generator contacts the gates of the 0.42 um memory switches (``xmsn``, ``xmsp``) at
+  both ends, and the row procedure put their source and drain vias 0.05 um from the far
+  contact, against the metal1 spacing. The kick's script moves those two devices' vias to the
+  middle of their strips.
+- Extracted, the kick's cell bench read forward against backward trigger ratios of 0.73 to
+  0.78. The held gate ``hg`` picked up 6.8 fF from the window's track beside it and a long
+  metal3 run to the hold capacitor, and with that coupling deleted from a copy of the
+  extracted netlist the thresholds came back to 49.7 and 46.2 nA. The nmos devices on
+  ``cmp``, ``isns`` and ``hg`` now sit past the pmos row on tracks between quiet nets, and the
+  hold capacitor sits over ``hg``'s track. The ratio is now 0.98 or better at every corner.
+- LVS refused the schematic while it held the ten estimated wire loads, which a drawn cell
+  loses, and they were removed from ``circuits/crossing_kick.spice``.
+
+The cell is 189 x 373 um. Extraction puts 71 fF of wiring on VG, about 12 fF of it to each of
+the landing nodes, and 32 fF on ``isns``.

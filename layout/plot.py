@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["hold_pair", "cross_comp", "hold_ota", "fault_comp"]
+CELLS = ["hold_pair", "cross_comp", "hold_ota", "fault_comp", "crossing_kick"]
 
 
 def main():

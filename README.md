@@ -16,10 +16,10 @@ so the capacitor value, the ramp current and the slope asymmetry cancel. The dat
 ports and timing, and the main curves. Every analog block
 is a hand-written transistor-level subcircuit under `circuits/`. The core (follower pair,
 hold OTA with a common-centroid input pair, crossing comparator) is drawn in Magic by
-`layout/core.tcl`, and the fault comparators by `layout/fault_comp.tcl`, from the kit's device
-generators with the procedures of `layout/common.tcl`. Every channel bench simulates the
-extracted netlists of the core and the fault comparators. The crossing kick is not drawn yet,
-so the benches simulate its schematic (see `signoff/pending`).
+`layout/core.tcl`, the fault comparators by `layout/fault_comp.tcl` and the crossing kick by
+`layout/crossing_kick.tcl`, from the kit's device generators with the procedures of
+`layout/common.tcl`. Every channel bench simulates the extracted netlists of these blocks, and
+the schematics of the ramp side, bias, test switch and level shifters, which are not drawn yet.
 
 ```
  VREF ─►┌──────────────┐ VG ┌───────────────┐                     ┌──────────┐
@@ -37,8 +37,8 @@ so the benches simulate its schematic (see `signoff/pending`).
 
 ![Drawn core](doc/core_layout.png)
 
-The picture shows hold_pair, cross_comp, hold_ota (with its 7 pF MIM capacitor) and
-fault_comp as drawn. `make layout-plot` makes it from the layouts under `build/layout/`.
+The picture shows hold_pair, cross_comp, hold_ota (with its 7 pF MIM capacitor), fault_comp
+and crossing_kick as drawn. `make layout-plot` makes it from the layouts under `build/layout/`.
 
 ## Results
 
@@ -179,7 +179,7 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make layout` | Magic draws hold_pair, hold_ota, cross_comp and fault_comp into `build/layout/` |
+| `make layout` | Magic draws hold_pair, hold_ota, cross_comp, fault_comp and crossing_kick into `build/layout/` |
 | `make layout-plot` | `doc/core_layout.png` from the drawn cells |
 | `make blocks` | the block testbenches (`benches/*_tb.sp`) at tt, each in `build/runs/` |
 | `make corner-crossings` | the block testbenches at ff 4.5 V 70 C, at ss with the passives low and at ff with the passives high, recorded in `doc/corner_crossing_runs.txt` |
@@ -198,7 +198,7 @@ Other targets:
 | Path | Contents |
 |---|---|
 | `circuits/` | one subcircuit per block, and `channel.spice`, the channel top |
-| `layout/` | `core.tcl` and `fault_comp.tcl`, the Magic scripts that draw the core and the fault comparators, `common.tcl` with their shared procedures, and `plot.py` for the picture |
+| `layout/` | `core.tcl`, `fault_comp.tcl` and `crossing_kick.tcl`, the Magic scripts that draw the core, the fault comparators and the kick, `common.tcl` with their shared procedures, and `plot.py` for the picture |
 | `models/nanowire.va` | Verilog-A bench model of the wire: crossings at +/-300 mV, slope ipk / 0.5 V at each crossing, 5 pF |
 | `benches/` | sign-off decks, their post scripts, and the block testbenches (`*_tb.sp`) |
 | `readout/measure.py` | edge timing on the 102.4 kHz grid and the gap arithmetic |

@@ -226,7 +226,8 @@ schematic):
 
 ![One ramp period](ramp_period.png)
 
-The drawn hold core (hold_pair, cross_comp and hold_ota with its 7 pF MIM capacitor), from
+The drawn hold side (hold_pair, cross_comp, hold_ota with its 7 pF MIM capacitor, fault_comp
+and crossing_kick), from
 `make layout-plot`:
 
 ![Drawn core](core_layout.png)
