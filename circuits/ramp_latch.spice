@@ -12,11 +12,14 @@ xmpn2 qn q n1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps
 xmnn1 qn set vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xmnn2 qn q vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* Hold the state on 0.2 pF per side
-* Gear integration still needs these: with 10 us steps the pair jumped to its other state in
-* one step during a kick elsewhere, with set and reset both idle.
-xcq q vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcqn qn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Hold the state on 1 pF per side
+* The solver can land the pair in its other state in one short step after a long one, with
+* set and reset both idle, wherever the pair's own current can swing its load in that step.
+* On 0.2 pF that took about 100 uA for 4 V in 7 ns, which the pair gives, and the ramp turned
+* at 2.81 V (gap_1u at ss_cold with KLU). On 1 pF the other state would need over 500 uA, which
+* the pair cannot carry, while set and reset, held until CH turns, still flip it in tens of ns.
+xcq q vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcqn qn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Delay the turn by about 1 us
 * The ramp reverses only after the latch has flipped, because a set or reset pulse cut short

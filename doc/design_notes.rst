@@ -717,3 +717,19 @@ met these faults:
 
 The cell is 189 x 373 um. Extraction puts 71 fF of wiring on VG, about 12 fF of it to each of
 the landing nodes, and 32 fF on ``isns``.
+
+Ramp latch flipped with idle inputs under KLU
+---------------------------------------------
+
+With the drawn kick and KLU, gap_1u at ss_cold turned the ramp at 2.81 V, 160 us after the
+forward kick, and the kick then chattered through the rest of the half (28 XFLAG edges, a gap
+of 15 mV). The saved nodes show the ramp latch going from q = 4.5 V to 0.54 V in one 7 ns step
+right after a 5 us step, with set and reset both within 1 uV of ground. The same deck with the
+sparse solver ran through with the latch held, and the earlier upsets with the extracted fault
+comparators (Turns upset with the extracted fault comparators) came under the sparse solver,
+so the latch itself is the weak point: on 0.2 pF its own pair can swing a node 4 V in 7 ns,
+which leaves the discretised equations a solution in the other state. Each latch node now
+sits on 1 pF, where that swing would need over 500 uA. The same bench then read +4 mV with one
+CH edge per turn, and the ramp blocks at ss_cold turned once at each end
+(``signoff sim signoff/channel.toml gap_1u --corner ss_cold`` and ``ramp --corner ss_cold``).
+The mismatch records of the ramp were run again with the new latch.
