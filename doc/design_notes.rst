@@ -593,9 +593,9 @@ fell from about 158 to 95 GOhm. The channel kept the landed source.
 The spread over both corners' samples, 17.54 to 26.75 ms, fits the 18 to 28 ms range with
 4.7 % to spare, so the halves were centred by scale alone. Each of the ten capacitor units
 now has 51 um sides in place of 50, 4 % more capacitance, and the samples lie within 24.56
-to 27.81 ms at ss_cold (``make ramp-mismatch``) and 18.24 to 20.30 ms at ff_hot (``make
+to 27.82 ms at ss_cold (``make ramp-mismatch``) and 18.24 to 20.30 ms at ff_hot (``make
 ramp-mismatch-fast``), with test halves of 4.54 ms or more, both on the schematic and
-recorded. The margins are 0.19 ms at the top and 0.24 ms at the bottom.
+recorded. The margins are 0.18 ms at the top and 0.24 ms at the bottom.
 
 Loop operating point with the replicas on SENS_P
 ------------------------------------------------

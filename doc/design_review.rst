@@ -272,7 +272,7 @@ calculations on the plan).
      - Ramp halves near their floor at ff_hot: 17.6 to 19.5 ms over 30 samples.
      - serious
      - The ramp capacitor is 4 % larger, which puts every sample at ss_cold and ff_hot
-       within 18.24 to 27.81 ms and every test half at 4.54 ms or more.
+       within 18.24 to 27.82 ms and every test half at 4.54 ms or more.
      - ``make ramp-mismatch`` and ``make ramp-mismatch-fast`` (``doc/ramp_mismatch_runs.txt``,
        ``doc/ramp_mismatch_ff_hot_runs.txt``).
    * - T9

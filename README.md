@@ -152,7 +152,7 @@ build/signoff/channel/spec` on that run. Runs that shared the machine's 8 cores 
 | all | 332.6 |
 
 Outside CI (schematics, except the extracted core in the last run of `make corner-crossings`
-and in `make model-sweep`), `make ramp-mismatch` finds halves of 24.56 to 27.81 ms over 30
+and in `make model-sweep`), `make ramp-mismatch` finds halves of 24.56 to 27.82 ms over 30
 samples at ss_cold with test halves of 6.14 ms or more, and `make ramp-mismatch-fast` finds
 halves of 18.24 to 20.30 ms at ff_hot with test halves of 4.54 ms or more, so every sample
 lies within 18 to 28 ms. `make jitter` estimates the XFLAG jitter from `.noise` at 0.15 mV of ramp
