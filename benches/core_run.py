@@ -101,9 +101,10 @@ def front(title):
 vdd vdd 0 {{vdd}}
 vdd_kick vdd_kick 0 {{vdd}}
 
-* reference and bias through their source impedance
+* reference and bias through their source impedance, the reference decoupled as in the channel
 vref_source vref_source 0 2.5
 rref vref_source vref 1k
+xcvref vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 iibias 0 ibias 1u
 ribias ibias 0 10g
 xbias vdd 0 ibias ib_ota ib_kick ib_xcmp ib_fltn ib_fltp ib_wlo ib_whi ib_ramp ib_buf bias

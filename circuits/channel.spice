@@ -29,6 +29,11 @@ xls_fault_n vdd vss vddl fault_n5 fault_n level_shift
 xls_fault_p vdd vss vddl fault_p5 fault_p level_shift
 xls_test vdd vss vddl test_h test_l level_shift
 
+* decouple the hold reference
+* Each CH edge couples into vref inside the drawn kick, and behind the reference's 1 kOhm that
+* put 27 mV on vref for 3 ns. 10 pF holds it to a few mV.
+xcvref vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
 * wire loads between blocks
 cw_vg vg vss 15f
 cw_sens_p sens_p vss 20f

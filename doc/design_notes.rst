@@ -733,3 +733,29 @@ sits on 1 pF, where that swing would need over 500 uA. The same bench then read 
 CH edge per turn, and the ramp blocks at ss_cold turned once at each end
 (``signoff sim signoff/channel.toml gap_1u --corner ss_cold`` and ``ramp --corner ss_cold``).
 The mismatch records of the ramp were run again with the new latch.
+
+Reference spike at each turn with the drawn kick
+------------------------------------------------
+
+The first clean-clone run with the drawn kick (commit 93d1721) missed startup_hold_settle at
+every corner (67 to 93 ms against 10 ms): the figure was the time of the last turn. A rerun of
+the tt deck with the kick's nodes saved showed SENS_P within 0.3 mV of 2.5 V through each
+turn, but the vref node 27 mV high for about 3 ns at the CH edge, coupled inside the drawn
+kick and held only by the reference's 1 kOhm. With every block simulated from its schematic
+(``signoff sim signoff/channel.toml startup --corner tt --schematic``) the figure was 0.24 ms,
+and with the ramp latch's earlier 0.2 pF it still failed, so the drawing was the cause. The
+channel now decouples vref with 10 pF, and the same deck read 0.26 ms. The core bench
+decouples its reference in the same way. Its 10 mismatch samples then read one sample under
+0.8 in place of two (0.78, the 10 uA wire's forward trigger at 3.3 against 4.3 mV backward),
+which stays listed in ``signoff/pending``.
+
+Planted kick fault lost with the drawn kick
+-------------------------------------------
+
+In the same run the planted fault kick_arming was not caught. It changed only the schematic,
+which the channel no longer simulates once the kick has its layout key, and with the layout
+no longer matching the schematic the extracted netlist lost the kick's net names, so the core
+bench found none of its probes and exited with an error. The patch now changes the drawing in
+the same way and the fault rebuilds it, and a patched copy read core_kick_at_least_once as
+missed, 0 pulses per crossing (``signoff sim signoff/channel.toml core --corner tt --samples
+0``, extracted kick).
