@@ -77,40 +77,41 @@ The sign-off corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives hig
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 979f51a), whose
-`signoff run signoff/channel.toml` simulated the hold core extracted from its layout and every
-other block as its schematic at tt, ss_cold and ff_hot. Min and max span the corners and,
-where a row says so, the mismatch samples at tt. Typ is the tt value where the row has one.
-Transistors means the channel or its blocks in ngspice. Model means the channel model of
-`readout/model.py`, with its parameters from block simulations at the same corner. Every gap
-error is the worst code over the 32 ways of rounding the five edge counts. The table was made
-by `python3 scripts/results_table.py build/signoff/channel/spec/values.csv` from that run.
-Two rows of the design's own, the forward against backward trigger symmetry of the kick and
-its mismatch row, are missed and listed in `signoff/pending`. The hold loop keeps at least
-52.1 degrees of phase margin with 3 to 30 nA in the follower and the 100 nA wire's slope.
+Every figure below comes from one clean-clone run of `.ci/run` (commit 6cb6238), whose
+`signoff run signoff/channel.toml` simulated the hold core, the fault comparators and the
+crossing kick extracted from their layouts and every other block as its schematic at tt,
+ss_cold and ff_hot. Min and max span the corners and, where a row says so, the mismatch
+samples at tt. Typ is the tt value where the row has one. Transistors means the channel or its
+blocks in ngspice. Model means the channel model of `readout/model.py`, with its parameters
+from block simulations at the same corner. Every gap error is the worst code over the 32 ways
+of rounding the five edge counts. The table was made by `python3 scripts/results_table.py
+build/signoff/channel/spec/values.csv` from that run. One row of the design's own, the
+forward against backward trigger symmetry of the kick over mismatch, is missed in one sample
+(0.78) and listed in `signoff/pending`. The hold loop keeps at least 52.1 degrees of phase
+margin with 3 to 30 nA in the follower and the 100 nA wire's slope.
 
 | Quantity | Limit | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| gap error, 1 uA sensor, typical corner | >= -20, <= 20 | -3 | -3 | -3 | mV | transistors |
-| gap error, 1 uA sensor | >= -20, <= 20 | -6 | -3 | -3 | mV | transistors |
-| gap error, 100 nA sensor | >= -20, <= 20 | -7 | -4 | -4 | mV | transistors |
-| gap error, 10 uA sensor | >= -20, <= 20 | -6 | -4 | -4 | mV | transistors |
-| gap error, 100 nA sensor (stretch) | >= -10, <= 10 | -7 | -4 | -4 | mV | transistors |
-| gap error, 10 uA sensor (stretch) | >= -10, <= 10 | -6 | -4 | -4 | mV | transistors |
+| gap error, 1 uA sensor, typical corner | >= -20, <= 20 | 3 | 3 | 3 | mV | transistors |
+| gap error, 1 uA sensor | >= -20, <= 20 | -4 | 3 | 4 | mV | transistors |
+| gap error, 100 nA sensor | >= -20, <= 20 | -5 | 2 | 4 | mV | transistors |
+| gap error, 10 uA sensor | >= -20, <= 20 | -8 | -7 | 3 | mV | transistors |
+| gap error, 100 nA sensor (stretch) | >= -10, <= 10 | -5 | 2 | 4 | mV | transistors |
+| gap error, 10 uA sensor (stretch) | >= -10, <= 10 | -8 | -7 | 3 | mV | transistors |
 | crossing-flag edges per ramp period, 100 nA sensor | >= 2, <= 2 | 2 | 2 | 2 | edges per period | transistors |
 | crossing-flag edges per ramp period, 10 uA sensor | >= 2, <= 2 | 2 | 2 | 2 | edges per period | transistors |
-| rising half, deviation from the line through its ends | <= 0.1 | 0.03081 | 0.04005 | 0.05235 | % of span | transistors |
-| falling half, deviation from the line through its ends | <= 0.1 | 0.05531 | 0.06448 | 0.06448 | % of span | transistors |
+| rising half, deviation from the line through its ends | <= 0.1 | 0.03943 | 0.05132 | 0.05132 | % of span | transistors |
+| falling half, deviation from the line through its ends | <= 0.1 | 0.0513 | 0.06492 | 0.06492 | % of span | transistors |
 | 2 nA wire flagged at both ramp ends | >= 2, <= 2 | 2 | 2 | 2 | polarities | transistors |
 | 20 nA wire passed at both ramp ends | >= 2, <= 2 | 2 | 2 | 2 | polarities | transistors |
 | 2 nA wire flagged, mismatch samples | >= 2, <= 2 | 2 |  | 2 | polarities | transistors |
 | 20 nA wire passed, mismatch samples | >= 2, <= 2 | 2 |  | 2 | polarities | transistors |
-| regulation loop phase margin, 100 nA to 10 uA | >= 45 | 67.83 |  | 89.19 | deg | transistors |
+| regulation loop phase margin, 100 nA to 10 uA | >= 45 | 67.86 |  | 89.16 | deg | transistors |
 | ramp buffer phase margin, 100 nA to 10 uA | >= 45 | 78.42 |  | 83.04 | deg | transistors |
 | ramp turnarounds after power-up with the capacitor discharged | >= 2 | 2 | 3 | 4 | turnarounds | transistors |
-| gap read in test mode | >= -15, <= 15 | 6 | 8 | 9 | mV | transistors |
-| supply current without the sensor's, typical | <= 120 | 44.47 | 44.47 | 44.47 | uA | transistors |
-| model gap minus transistor gap, 100 nA sensor | >= -5, <= 5 | -1.477 | -1.05 | -0.6895 | mV | model |
+| gap read in test mode | >= -15, <= 15 | -8 | -8 | 12 | mV | transistors |
+| supply current without the sensor's, typical | <= 120 | 46.04 | 46.04 | 46.04 | uA | transistors |
+| model gap minus transistor gap, 100 nA sensor | >= -5, <= 5 | -2.027 | -1.108 | -0.903 | mV | model |
 | logic bench failures against the model | <= 0 | 0 | 0 | 0 | failures | logic (Icarus) |
 | unknown output bits after reset | <= 0 | 0 | 0 | 0 | bits | logic (Icarus) |
 | worst setup slack, slow and fast corners | >= 0 | 7810 | 7810 | 7810 | ns | OpenROAD flow |
@@ -119,15 +120,15 @@ its mismatch row, are missed and listed in `signoff/pending`. The hold loop keep
 | CH edges at each ramp turn, 100 nA wire | <= 1 | 1 | 1 | 1 | edges per turn | transistors |
 | CH edges at each ramp turn, 10 uA wire | <= 1 | 1 | 1 | 1 | edges per turn | transistors |
 | CH edges at each ramp turn after power-up | <= 1 | 1 | 1 | 1 | edges per turn | transistors |
-| rising half | >= 18, <= 28 | 18.63 | 22.01 | 25.24 | ms | transistors |
-| falling half | >= 18, <= 28 | 18.48 | 21.93 | 25.4 | ms | transistors |
-| rising half in test mode | >= 4.5 | 4.673 | 5.52 | 6.326 | ms | transistors |
-| falling half in test mode | >= 4.5 | 4.635 | 5.499 | 6.367 | ms | transistors |
-| gap error, 100 nA wire, mismatch samples | >= -20, <= 20 | -8 |  | -2 | mV | transistors |
-| rising half, mismatch samples | >= 18, <= 28 | 21.18 |  | 22.47 | ms | transistors |
-| falling half, mismatch samples | >= 18, <= 28 | 21.28 |  | 22.57 | ms | transistors |
-| rising half of the model, from the ramp blocks | >= 18, <= 28 | 18.62 | 22 | 25.22 | ms | model |
-| falling half of the model, from the ramp blocks | >= 18, <= 28 | 18.47 | 21.92 | 25.39 | ms | model |
+| rising half | >= 18, <= 28 | 19.37 | 22.9 | 26.25 | ms | transistors |
+| falling half | >= 18, <= 28 | 19.22 | 22.81 | 26.41 | ms | transistors |
+| rising half in test mode | >= 4.5 | 4.86 | 5.742 | 6.58 | ms | transistors |
+| falling half in test mode | >= 4.5 | 4.82 | 5.719 | 6.622 | ms | transistors |
+| gap error, 100 nA wire, mismatch samples | >= -20, <= 20 | -6 |  | 5 | mV | transistors |
+| rising half, mismatch samples | >= 18, <= 28 | 21.47 |  | 23.76 | ms | transistors |
+| falling half, mismatch samples | >= 18, <= 28 | 22.45 |  | 23.31 | ms | transistors |
+| rising half of the model, from the ramp blocks | >= 18, <= 28 | 19.37 | 22.89 | 26.24 | ms | model |
+| falling half of the model, from the ramp blocks | >= 18, <= 28 | 19.21 | 22.8 | 26.4 | ms | model |
 | largest number of kick pulses at one crossing, 100 nA and 10 uA wires and test resistor | <= 1 | 1 | 1 | 1 | pulses per crossing | transistors |
 | smallest number of kick pulses at one crossing | >= 1 | 1 | 1 | 1 | pulses per crossing | transistors |
 | largest number of kick pulses at one crossing, 10 uA wire and test resistor, mismatch samples | <= 1 | 1 |  | 1 | pulses per crossing | transistors |
@@ -136,16 +137,16 @@ its mismatch row, are missed and listed in `signoff/pending`. The hold loop keep
 | XFLAG edges through both crossings, 10 uA wire | >= 2, <= 2 | 2 | 2 | 2 | edges | transistors |
 | XFLAG edges through both crossings, test resistor at 360 V/s | >= 2, <= 2 | 2 | 2 | 2 | edges | transistors |
 | XFLAG edges after VG starts on the wrong side of the dead zone | >= 2, <= 2 | 2 | 2 | 2 | edges | transistors |
-| hold loop phase margin, 3 to 30 nA in the follower with the 100 nA wire's slope, both directions | >= 45 | 52.06 |  | 60.84 | deg | transistors |
-| forward against backward trigger error, worst of the 100 nA, 10 uA and test cases | >= 0.8 | 0.5746 | 0.6018 | 0.6018 | smaller over larger | transistors |
-| VG past the crossing comparator's trip point where the kick ends, both directions, normal and test mode | >= 20 | 86.53 | 255.6 | 371.9 | mV | transistors |
-| forward against backward trigger error, 10 uA and test cases, mismatch samples | >= 0.8 | 0.1057 |  | 0.9885 | smaller over larger | transistors |
-| VG past the crossing comparator's trip point where the kick ends, 10 uA and test cases, mismatch samples | >= 20 | 237.8 |  | 263.7 | mV | transistors |
-| time after which SENS_P stays within 10 mV of VREF after power-up, 1 ms about each crossing left out | <= 10 | 0.2089 | 0.2544 | 0.2938 | ms | transistors |
-| second ramp turn after power-up, at least a tenth of the 110 ms run before its end | <= 99 | 53.84 | 67.8 | 90.94 | ms | transistors |
-| unquantised gap error, 100 nA wire | >= -2.5, <= 2.5 | -5.003 | -3.092 | -3.092 | mV | transistors |
-| unquantised gap error, 1 uA wire | >= -2.5, <= 2.5 | -3.334 | -1.996 | -1.996 | mV | transistors |
-| unquantised gap error, 10 uA wire | >= -2.5, <= 2.5 | -4.57 | -2.761 | -2.761 | mV | transistors |
+| hold loop phase margin, 3 to 30 nA in the follower with the 100 nA wire's slope, both directions | >= 45 | 52.1 |  | 60.79 | deg | transistors |
+| forward against backward trigger error, worst of the 100 nA, 10 uA and test cases | >= 0.8 | 0.8808 | 0.9569 | 0.9569 | smaller over larger | transistors |
+| VG past the crossing comparator's trip point where the kick ends, both directions, normal and test mode | >= 20 | 230.5 | 391.7 | 497.5 | mV | transistors |
+| forward against backward trigger error, 10 uA and test cases, mismatch samples | >= 0.8 | 0.7766 |  | 0.9844 | smaller over larger | transistors |
+| VG past the crossing comparator's trip point where the kick ends, 10 uA and test cases, mismatch samples | >= 20 | 381 |  | 413.9 | mV | transistors |
+| time after which SENS_P stays within 10 mV of VREF after power-up, 1 ms about each crossing left out | <= 10 | 0.2116 | 0.2552 | 0.301 | ms | transistors |
+| second ramp turn after power-up, at least a tenth of the 110 ms run before its end | <= 99 | 55.99 | 70.34 | 93.86 | ms | transistors |
+| unquantised gap error, 100 nA wire | >= -2.5, <= 2.5 | -3.531 | -0.01602 | 1.497 | mV | transistors |
+| unquantised gap error, 1 uA wire | >= -2.5, <= 2.5 | -2.217 | 1.426 | 2.366 | mV | transistors |
+| unquantised gap error, 10 uA wire | >= -2.5, <= 2.5 | -6.869 | -5.067 | 1.788 | mV | transistors |
 
 ## Readout logic
 
