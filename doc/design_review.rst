@@ -226,9 +226,12 @@ calculations on the plan).
        wire-load estimates.
      - serious
      - The kick rebuilt with 172 MOS and 13 MIM devices and a clamped, steered current
-       trigger, now the channel's (``circuits/crossing_kick.spice``). It is not drawn yet,
-       which is listed in ``signoff/pending``.
-     - Every channel bench and the core bench's rows; design notes, Lean kick.
+       trigger (``circuits/crossing_kick.spice``), drawn by ``layout/crossing_kick.tcl``
+       and simulated extracted in every channel bench. The count is over the plan's about
+       150, which is listed in ``signoff/pending``.
+     - Every channel bench, the core bench's rows, row kick_trigger_symmetry and the planted
+       layout fault kick_replica_well_tie in ``signoff/core.toml``; design notes, Lean kick
+       and Kick drawing.
    * - T3
      - The gap error is an asymmetry of the trigger and a rate law: SENS_P -1.1 mV off VREF at
        the forward crossing and +2.0 mV at the backward one at tt, up to +5 mV at ss_cold and
