@@ -704,8 +704,9 @@ met these faults:
 
 - The generator contacts the gates of the 0.42 um memory switches (``xmsn``, ``xmsp``) at
   both ends, and the row procedure put their source and drain vias 0.05 um from the far
-  contact, against the metal1 spacing. The kick's script moves those two devices' vias to the
-  middle of their strips.
+  contact, against the metal1 spacing. The row procedure of ``layout/common.tcl`` now puts
+  the vias of a device under 1 um wide at the middle of its strips, which leaves every wider
+  device where it was (the other cells' drawings are unchanged, by an XOR of their GDS).
 - Extracted, the kick's cell bench read forward against backward trigger ratios of 0.73 to
   0.78. The held gate ``hg`` picked up 6.8 fF from the window's track beside it and a long
   metal3 run to the hold capacitor, and with that coupling deleted from a copy of the

@@ -65,6 +65,7 @@ proc stub {net x y half} {
 # Draw one row of devices. Entries: name w l left gate right tap, or "gap" and a width.
 # side 1 is an nmos row hanging below y, side -1 a pmos row standing on y.
 proc draw_row {kind side x0 y entries half} {
+    global placed
     set x $x0
     set idx 0
     while {$idx < [llength $entries]} {
@@ -79,14 +80,16 @@ proc draw_row {kind side x0 y entries half} {
         set hh [mos_half_height $kind $w]
         if {$side > 0} {set ybot [expr {$y - 2 * $hh}]} else {set ybot $y}
         place_mos $name $kind $w $l $x $ybot
+        dict set placed $name $x
         set cx [expr {$x + $hw}]
         set cy [expr {$ybot + $hh}]
 
         # Source and drain vias sit 0.1 outward of their strips and 0.5 in from the
         # channel end, so the stubs of a 0.5 um gate keep metal2 spacing and clear the
-        # gate contact.
+        # gate contact. Under 1 um of width they sit at the middle, because the generator
+        # then contacts the gate at both ends.
         set xs [expr {$l / 2.0 + 0.245}]
-        set ysd [expr {$cy + $side * ($w / 2.0 - 0.5)}]
+        set ysd [expr {$cy + $side * max(0.0, $w / 2.0 - 0.5)}]
         if {$kind eq "n"} {set yb 0.275} else {set yb 0.32}
         set yg [expr {$cy + $side * ($w / 2.0 + $yb)}]
         via1_at [expr {$cx - $xs}] $ysd
@@ -278,8 +281,9 @@ proc rows_end {} {
 }
 
 proc begin_cell {name} {
-    global stubs tracks row_end reach
+    global stubs tracks row_end reach placed
     set stubs {}
+    set placed [dict create]
     set reach [dict create]
     set row_end 0
     set tracks [dict create]

@@ -2,46 +2,6 @@
 
 source [file join [file dirname [info script]] common.tcl]
 
-# Left edge of a named entry in a row list that starts at x0
-proc entry_x {x0 entries name} {
-    set x $x0
-    set idx 0
-    while {$idx < [llength $entries]} {
-        set item [lindex $entries $idx]
-        if {$item eq "gap"} {
-            set x [expr {$x + [lindex $entries [expr {$idx + 1}]]}]
-            incr idx 2
-            continue
-        }
-        if {[lindex $item 0] eq $name} {return $x}
-        set x [expr {$x + 2 * [mos_half_width [lindex $item 2]] + 0.8}]
-        incr idx
-    }
-    error "no entry $name"
-}
-
-# Move the source and drain vias of a device under 1 um wide to the middle of its strips.
-# The generator contacts such a gate at both ends, and draw_row's vias would crowd the far
-# contact. side and y are those of the device's row.
-proc centre_sd_vias {x0 entries name kind side y} {
-    foreach item $entries {
-        if {[lindex $item 0] eq $name} {lassign $item name w l}
-    }
-    set hw [mos_half_width $l]
-    set hh [mos_half_height $kind $w]
-    if {$side > 0} {set ybot [expr {$y - 2 * $hh}]} else {set ybot $y}
-    set cx [expr {[entry_x $x0 $entries $name] + $hw}]
-    set cy [expr {$ybot + $hh}]
-    set xs [expr {$l / 2.0 + 0.245}]
-    set ysd [expr {$cy + $side * ($w / 2.0 - 0.5)}]
-    foreach x [list [expr {$cx - $xs}] [expr {$cx + $xs}]] {
-        centred metal1 $x $ysd 0.13 0.16
-        erase metal1
-        erase via1
-        via1_at $x $cy
-    }
-}
-
 # Take a net's stubs over to the other half of a bank and drop its track there. The
 # devices must have no row across the channel from them.
 proc move_stubs {net from to} {
@@ -112,7 +72,7 @@ proc mim {name w x y side top_half top_net bottom_half bottom_net} {
 }
 
 proc draw_crossing_kick {} {
-    global lines
+    global lines placed
     set lines {}
     begin_cell crossing_kick
 
@@ -354,14 +314,12 @@ proc draw_crossing_kick {} {
     lassign [bank 4 0 [expr {$ytop3 + 2.0}] $nrow4 $prow4] yn4 yp4 ytop4
     lassign [bank 5 0 [expr {$ytop4 + 2.0}] $nrow5 $prow5] yn5 yp5 ytop5
 
-    # Mend the memory switch and lift its nets to the pmos half
-    centre_sd_vias 0 $nrow5 xmsn n 1 $yn5
-    centre_sd_vias 0 $prow5 xmsp p -1 $yp5
+    # Lift the memory switch's nets to the pmos half
     foreach net {cmp isns hg} {move_stubs $net 5:n 5:p}
 
     # Isolate the p-wells of the replicas, copies and landing device
     foreach {name w} {xmcu1 20 xmcu2 4 xmkul 4 xmgn 20} {
-        isolated_nmos [entry_x 0 $nrow3 $name] $yn3 $w 1 3:n
+        isolated_nmos [dict get $placed $name] $yn3 $w 1 3:n
     }
 
     # Place the bias, landing and memory capacitors above the banks. The memory's stands
