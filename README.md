@@ -42,7 +42,7 @@ and crossing_kick as drawn. `make layout-plot` makes it from the layouts under `
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 6cb6238, empty HOME,
+Every figure below comes from one clean-clone run of `.ci/run` (commit 09b8544, empty HOME,
 no other simulation on the machine), whose `signoff run signoff/channel.toml` simulated the
 hold core, the fault comparators and the crossing kick extracted from their layouts and every
 other block as its schematic, at tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives high) and
@@ -60,13 +60,13 @@ which simulate no transistor corner.
 | gap error, 1 uA sensor, typical corner | at least -20, at most 20 | 3 | mV | tt | 3 | 3 | met on the schematic |
 | gap error, 1 uA sensor | at least -20, at most 20 | 4 | mV | ss_cold | -4 | 4 | met on the schematic |
 | gap error, 100 nA sensor | at least -20, at most 20 | -5 | mV | ff_hot | -5 | 4 | met on the schematic |
-| gap error, 10 uA sensor | at least -20, at most 20 | -8 | mV | ff_hot | -8 | 3 | met on the schematic |
+| gap error, 10 uA sensor | at least -20, at most 20 | -8 | mV | ff_hot | -8 | 4 | met on the schematic |
 | gap error, 100 nA sensor (stretch) | at least -10, at most 10 | -5 | mV | ff_hot | -5 | 4 | met on the schematic (stretch) |
-| gap error, 10 uA sensor (stretch) | at least -10, at most 10 | -8 | mV | ff_hot | -8 | 3 | met on the schematic (stretch) |
+| gap error, 10 uA sensor (stretch) | at least -10, at most 10 | -8 | mV | ff_hot | -8 | 4 | met on the schematic (stretch) |
 | crossing-flag edges per ramp period, 100 nA sensor | at least 2, at most 2 | 2 | edges per period | tt | 2 | 2 | met on the schematic |
 | crossing-flag edges per ramp period, 10 uA sensor | at least 2, at most 2 | 2 | edges per period | tt | 2 | 2 | met on the schematic |
-| rising half, deviation from the line through its ends | at most 0.1 | 0.051317 | % of span | tt | 0.039428 | 0.051317 | met on the schematic |
-| falling half, deviation from the line through its ends | at most 0.1 | 0.064921 | % of span | tt | 0.051298 | 0.064921 | met on the schematic |
+| rising half, deviation from the line through its ends | at most 0.1 | 0.051328 | % of span | tt | 0.03824 | 0.051328 | met on the schematic |
+| falling half, deviation from the line through its ends | at most 0.1 | 0.064911 | % of span | tt | 0.057515 | 0.064911 | met on the schematic |
 | 2 nA wire flagged at both ramp ends | at least 2, at most 2 | 2 | polarities | tt | 2 | 2 | met on the schematic |
 | 20 nA wire passed at both ramp ends | at least 2, at most 2 | 2 | polarities | tt | 2 | 2 | met on the schematic |
 | 2 nA wire flagged, mismatch samples | at least 2, at most 2 | 2 | polarities | tt sample 1 | 2 | 2 | met on the schematic |
@@ -74,9 +74,9 @@ which simulate no transistor corner.
 | regulation loop phase margin, 100 nA to 10 uA | at least 45 | 67.861 | deg | ff_hot isens=1e-07 | 67.861 | 89.157 | met |
 | ramp buffer phase margin, 100 nA to 10 uA | at least 45 | 78.418 | deg | ff_hot isens=1e-07 | 78.418 | 83.043 | met on the schematic |
 | ramp turnarounds after power-up with the capacitor discharged | at least 2 | 2 | turnarounds | ss_cold | 2 | 4 | met on the schematic |
-| gap read in test mode | at least -15, at most 15 | 12 | mV | ss_cold | -8 | 12 | met on the schematic |
+| gap read in test mode | at least -15, at most 15 | 9 | mV | ss_cold | 7 | 9 | met on the schematic |
 | supply current without the sensor's, typical | at most 120 | 46.039 | uA | tt | 46.039 | 46.039 | met on the schematic |
-| model gap minus transistor gap, 100 nA sensor | at least -5, at most 5 | -2.0267 | mV | ff_hot | -2.0267 | -0.90304 | met on the schematic |
+| model gap minus transistor gap, 100 nA sensor | at least -5, at most 5 | -2.0229 | mV | ff_hot | -2.0229 | -0.90247 | met on the schematic |
 | logic bench failures against the model | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | unknown output bits after reset | at most 0 | 0 | bits | tt | 0 | 0 | met |
 | worst setup slack, slow and fast corners | at least 0 | 7810.3 | ns | tt | 7810.3 | 7810.3 | met |
@@ -87,10 +87,10 @@ which simulate no transistor corner.
 | CH edges at each ramp turn after power-up | at most 1 | 1 | edges per turn | tt | 1 | 1 | met on the schematic |
 | rising half | at least 18, at most 28 | 19.375 | ms | ff_hot | 19.375 | 26.248 | met on the schematic |
 | falling half | at least 18, at most 28 | 19.222 | ms | ff_hot | 19.222 | 26.415 | met on the schematic |
-| rising half in test mode | at least 4.5 | 4.8604 | ms | ff_hot | 4.8604 | 6.5796 | met on the schematic |
-| falling half in test mode | at least 4.5 | 4.8204 | ms | ff_hot | 4.8204 | 6.6218 | met on the schematic |
+| rising half in test mode | at least 4.5 | 4.8604 | ms | ff_hot | 4.8604 | 6.578 | met on the schematic |
+| falling half in test mode | at least 4.5 | 4.8191 | ms | ff_hot | 4.8191 | 6.6209 | met on the schematic |
 | gap error, 100 nA wire, mismatch samples | at least -20, at most 20 | -6 | mV | tt sample 5 | -6 | 5 | met on the schematic |
-| spread of the unquantised gap over the mismatch samples | at most 3.3 | 2.1503 | mV | tt, sigma of 10 samples | 2.1503 | 2.1503 | met on the schematic (stretch) |
+| spread of the unquantised gap over the mismatch samples | at most 3.3 | 2.1525 | mV | tt, sigma of 10 samples | 2.1525 | 2.1525 | met on the schematic (stretch) |
 | rising half, mismatch samples | at least 18, at most 28 | 21.466 | ms | tt sample 2 | 21.466 | 23.761 | met on the schematic |
 | falling half, mismatch samples | at least 18, at most 28 | 22.453 | ms | tt sample 8 | 22.453 | 23.31 | met on the schematic |
 | rising half of the model, from the ramp blocks | at least 18, at most 28 | 19.367 | ms | ff_hot | 19.367 | 26.236 | met on the schematic |
@@ -104,54 +104,56 @@ which simulate no transistor corner.
 | XFLAG edges through both crossings, test resistor at 360 V/s | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
 | XFLAG edges after VG starts on the wrong side of the dead zone | at least 2, at most 2 | 2 | edges | tt | 2 | 2 | met on the schematic |
 | hold loop phase margin, 3 to 30 nA in the follower with the 100 nA wire's slope, both directions | at least 45 | 52.105 | deg | ff_hot ifol=1e-08 | 52.105 | 60.788 | met |
-| forward against backward trigger error, worst of the 100 nA, 10 uA and test cases | at least 0.8 | 0.88081 | smaller over larger | ss_cold | 0.88081 | 0.95686 | met on the schematic |
-| VG past the crossing comparator's trip point where the kick ends, both directions, normal and test mode | at least 20 | 230.51 | mV | ff_hot | 230.51 | 497.52 | met on the schematic |
-| forward against backward trigger error, 10 uA and test cases, mismatch samples | at least 0.8 | 0.77664 | smaller over larger | tt sample 1 | 0.77664 | 0.98438 | missed on the schematic |
-| VG past the crossing comparator's trip point where the kick ends, 10 uA and test cases, mismatch samples | at least 20 | 381 | mV | tt sample 9 | 381 | 413.86 | met on the schematic |
-| time after which SENS_P stays within 10 mV of VREF after power-up, 1 ms about each crossing left out | at most 10 | 0.30103 | ms | ss_cold | 0.21158 | 0.30103 | met on the schematic |
-| second ramp turn after power-up, at least a tenth of the 110 ms run before its end | at most 99 | 93.86 | ms | ss_cold | 55.993 | 93.86 | met on the schematic |
-| unquantised gap error, 100 nA wire | at least -2.5, at most 2.5 | -3.531 | mV | ff_hot | -3.531 | 1.4967 | missed on the schematic (stretch) |
-| unquantised gap error, 1 uA wire | at least -2.5, at most 2.5 | 2.3662 | mV | ss_cold | -2.2169 | 2.3662 | met on the schematic (stretch) |
-| unquantised gap error, 10 uA wire | at least -2.5, at most 2.5 | -6.869 | mV | ff_hot | -6.869 | 1.788 | missed on the schematic (stretch) |
+| forward against backward trigger error, worst of the 100 nA, 10 uA and test cases | at least 0.8 | 0.88017 | smaller over larger | ss_cold | 0.88017 | 0.95679 | met on the schematic |
+| VG past the crossing comparator's trip point where the kick ends, both directions, normal and test mode | at least 20 | 230.74 | mV | ff_hot | 230.74 | 497.46 | met on the schematic |
+| forward against backward trigger error, 10 uA and test cases, mismatch samples | at least 0.8 | 0.77667 | smaller over larger | tt sample 1 | 0.77667 | 0.98446 | missed on the schematic |
+| VG past the crossing comparator's trip point where the kick ends, 10 uA and test cases, mismatch samples | at least 20 | 380.99 | mV | tt sample 9 | 380.99 | 414.01 | met on the schematic |
+| time after which SENS_P stays within 10 mV of VREF after power-up, 1 ms about each crossing left out | at most 10 | 0.30091 | ms | ss_cold | 0.21098 | 0.30091 | met on the schematic |
+| second ramp turn after power-up, at least a tenth of the 110 ms run before its end | at most 99 | 93.862 | ms | ss_cold | 55.993 | 93.862 | met on the schematic |
+| unquantised gap error, 100 nA wire | at least -2.5, at most 2.5 | -3.5312 | mV | ff_hot | -3.5312 | 1.4929 | missed on the schematic (stretch) |
+| unquantised gap error, 1 uA wire | at least -2.5, at most 2.5 | 2.3656 | mV | ss_cold | -2.2245 | 2.3656 | met on the schematic (stretch) |
+| unquantised gap error, 10 uA wire | at least -2.5, at most 2.5 | -6.888 | mV | ff_hot | -6.888 | 1.6249 | missed on the schematic (stretch) |
 
 In that run the spec check met every locked row, and `signoff run signoff/channel.toml` ended
 SIGNOFF OPEN. Its only miss was the project's own row core_trigger_symmetry_mismatch (0.78 in
 one of 10 samples against 0.8), which is listed in `signoff/pending`. The stretch rows on the
 unquantised gap error read -6.9 to +2.4 mV against +/-2.5 mV, and miss at ff_hot for the
-100 nA and 10 uA wires. The hold loop keeps at least 52.1 degrees of phase margin at 3 to
+100 nA and 10 uA wires (listed in `signoff/pending`). The hold loop keeps at least 52.1 degrees of phase margin at 3 to
 30 nA in the follower with the 100 nA wire's slope (ff_hot, 10 nA). The fault checks caught
 all three planted faults, and `signoff run signoff/core.toml` ended SIGNOFF PASS, with the
 three planted layout faults caught.
 
 ### Run time
 
-That run took 25.2 minutes of wall time and 156.4 CPU-minutes (154.5 user, 1.9 system) on 8
-cores. That is still over the 120 CPU-minutes that a 2-core machine allows, which is listed in
-`signoff/pending`. Each bench's minutes below are the summed run times of its run folders
-(every ngspice run is one thread), from the folders' file times, made by `python3
-scripts/bench_times.py build/signoff/channel/spec` on that run. Runs that shared the
-machine's 8 cores with more than 7 others would read longer than their CPU time, so take them
-as an upper bound. The fault checks add about 6 minutes of wall time, and
-`signoff/core.toml` about one.
+That run took 28.2 minutes of wall time and 178.1 CPU-minutes (176.0 user, 2.1 system) on 8
+cores. That is over the 120 CPU-minutes that a 2-core machine allows and over the 25 minutes
+of wall time, which is listed in `signoff/pending`. The run of commit 6cb6238 before it, on
+the same machine and with the same benches but for the kick's via positions, took 25.2 minutes
+and 156.4 CPU-minutes, so the run-to-run spread is about 15 %. Each bench's minutes below are
+the summed run times of its run folders (every ngspice run is one thread), from the folders'
+file times, made by `python3 scripts/bench_times.py build/signoff/channel/spec` on that run.
+Runs that shared the machine's 8 cores with more than 7 others would read longer than their
+CPU time, so take them as an upper bound. The fault checks add about 6 minutes of wall time,
+and `signoff/core.toml` about one.
 
 | Bench | Minutes |
 |---|---|
-| fault | 29.1 |
-| gap_100n | 27.9 |
-| core_mc | 12.9 |
-| startup | 12.5 |
-| loop_low | 11.7 |
-| core | 9.8 |
-| flow | 8.5 |
-| gap_1u | 6.9 |
-| model | 6.7 |
-| gap_10u | 6.1 |
-| loop_ac | 5.0 |
-| test_mode | 4.8 |
-| model_blocks | 1.3 |
+| fault | 37.0 |
+| gap_100n | 27.4 |
+| core_mc | 15.5 |
+| loop_low | 13.4 |
+| startup | 12.9 |
+| core | 12.4 |
+| gap_1u | 9.3 |
+| flow | 9.3 |
+| gap_10u | 7.9 |
+| model | 7.8 |
+| loop_ac | 5.5 |
+| test_mode | 4.3 |
+| model_blocks | 1.4 |
 | buffer_ac | 0.1 |
 | logic | 0.1 |
-| all | 143.5 |
+| all | 164.3 |
 
 Outside CI (schematics, except the extracted core in the last run of `make corner-crossings`
 and in `make model-sweep`), `make ramp-mismatch` finds halves of 24.56 to 27.82 ms over 30
@@ -161,7 +163,10 @@ lies within 18 to 28 ms. `make jitter` estimates the XFLAG jitter from `.noise` 
 at the trigger and under 0.001 mV at the comparator, `make corner-crossings` runs the block
 benches at the crossings of the supply, temperature and passive ranges
 (`doc/corner_crossing_runs.txt`), and `make model-sweep` runs the model over the wire's peak
-and the ramp half (`doc/model_sweep_runs.txt`, plotted in the datasheet).
+and the ramp half (`doc/model_sweep_runs.txt`, plotted in the datasheet). The records of
+`make jitter`, `make corner-crossings`, `make f1` and `make model-sweep` were made with the
+earlier kick and the 50 pF ramp capacitor (commit 5542ed8 and before) and were not run again,
+so their figures are those of the earlier channel.
 
 ## Setup
 

@@ -77,7 +77,7 @@ The sign-off corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives hig
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 6cb6238), whose
+Every figure below comes from one clean-clone run of `.ci/run` (commit 09b8544), whose
 `signoff run signoff/channel.toml` simulated the hold core, the fault comparators and the
 crossing kick extracted from their layouts and every other block as its schematic at tt,
 ss_cold and ff_hot. Min and max span the corners and, where a row says so, the mismatch
@@ -95,13 +95,13 @@ margin with 3 to 30 nA in the follower and the 100 nA wire's slope.
 | gap error, 1 uA sensor, typical corner | >= -20, <= 20 | 3 | 3 | 3 | mV | transistors |
 | gap error, 1 uA sensor | >= -20, <= 20 | -4 | 3 | 4 | mV | transistors |
 | gap error, 100 nA sensor | >= -20, <= 20 | -5 | 2 | 4 | mV | transistors |
-| gap error, 10 uA sensor | >= -20, <= 20 | -8 | -7 | 3 | mV | transistors |
+| gap error, 10 uA sensor | >= -20, <= 20 | -8 | -7 | 4 | mV | transistors |
 | gap error, 100 nA sensor (stretch) | >= -10, <= 10 | -5 | 2 | 4 | mV | transistors |
-| gap error, 10 uA sensor (stretch) | >= -10, <= 10 | -8 | -7 | 3 | mV | transistors |
+| gap error, 10 uA sensor (stretch) | >= -10, <= 10 | -8 | -7 | 4 | mV | transistors |
 | crossing-flag edges per ramp period, 100 nA sensor | >= 2, <= 2 | 2 | 2 | 2 | edges per period | transistors |
 | crossing-flag edges per ramp period, 10 uA sensor | >= 2, <= 2 | 2 | 2 | 2 | edges per period | transistors |
-| rising half, deviation from the line through its ends | <= 0.1 | 0.03943 | 0.05132 | 0.05132 | % of span | transistors |
-| falling half, deviation from the line through its ends | <= 0.1 | 0.0513 | 0.06492 | 0.06492 | % of span | transistors |
+| rising half, deviation from the line through its ends | <= 0.1 | 0.03824 | 0.05133 | 0.05133 | % of span | transistors |
+| falling half, deviation from the line through its ends | <= 0.1 | 0.05751 | 0.06491 | 0.06491 | % of span | transistors |
 | 2 nA wire flagged at both ramp ends | >= 2, <= 2 | 2 | 2 | 2 | polarities | transistors |
 | 20 nA wire passed at both ramp ends | >= 2, <= 2 | 2 | 2 | 2 | polarities | transistors |
 | 2 nA wire flagged, mismatch samples | >= 2, <= 2 | 2 |  | 2 | polarities | transistors |
@@ -109,9 +109,9 @@ margin with 3 to 30 nA in the follower and the 100 nA wire's slope.
 | regulation loop phase margin, 100 nA to 10 uA | >= 45 | 67.86 |  | 89.16 | deg | transistors |
 | ramp buffer phase margin, 100 nA to 10 uA | >= 45 | 78.42 |  | 83.04 | deg | transistors |
 | ramp turnarounds after power-up with the capacitor discharged | >= 2 | 2 | 3 | 4 | turnarounds | transistors |
-| gap read in test mode | >= -15, <= 15 | -8 | -8 | 12 | mV | transistors |
+| gap read in test mode | >= -15, <= 15 | 7 | 8 | 9 | mV | transistors |
 | supply current without the sensor's, typical | <= 120 | 46.04 | 46.04 | 46.04 | uA | transistors |
-| model gap minus transistor gap, 100 nA sensor | >= -5, <= 5 | -2.027 | -1.108 | -0.903 | mV | model |
+| model gap minus transistor gap, 100 nA sensor | >= -5, <= 5 | -2.023 | -1.095 | -0.9025 | mV | model |
 | logic bench failures against the model | <= 0 | 0 | 0 | 0 | failures | logic (Icarus) |
 | unknown output bits after reset | <= 0 | 0 | 0 | 0 | bits | logic (Icarus) |
 | worst setup slack, slow and fast corners | >= 0 | 7810 | 7810 | 7810 | ns | OpenROAD flow |
@@ -122,8 +122,8 @@ margin with 3 to 30 nA in the follower and the 100 nA wire's slope.
 | CH edges at each ramp turn after power-up | <= 1 | 1 | 1 | 1 | edges per turn | transistors |
 | rising half | >= 18, <= 28 | 19.37 | 22.9 | 26.25 | ms | transistors |
 | falling half | >= 18, <= 28 | 19.22 | 22.81 | 26.41 | ms | transistors |
-| rising half in test mode | >= 4.5 | 4.86 | 5.742 | 6.58 | ms | transistors |
-| falling half in test mode | >= 4.5 | 4.82 | 5.719 | 6.622 | ms | transistors |
+| rising half in test mode | >= 4.5 | 4.86 | 5.74 | 6.578 | ms | transistors |
+| falling half in test mode | >= 4.5 | 4.819 | 5.718 | 6.621 | ms | transistors |
 | gap error, 100 nA wire, mismatch samples | >= -20, <= 20 | -6 |  | 5 | mV | transistors |
 | rising half, mismatch samples | >= 18, <= 28 | 21.47 |  | 23.76 | ms | transistors |
 | falling half, mismatch samples | >= 18, <= 28 | 22.45 |  | 23.31 | ms | transistors |
@@ -138,15 +138,15 @@ margin with 3 to 30 nA in the follower and the 100 nA wire's slope.
 | XFLAG edges through both crossings, test resistor at 360 V/s | >= 2, <= 2 | 2 | 2 | 2 | edges | transistors |
 | XFLAG edges after VG starts on the wrong side of the dead zone | >= 2, <= 2 | 2 | 2 | 2 | edges | transistors |
 | hold loop phase margin, 3 to 30 nA in the follower with the 100 nA wire's slope, both directions | >= 45 | 52.1 |  | 60.79 | deg | transistors |
-| forward against backward trigger error, worst of the 100 nA, 10 uA and test cases | >= 0.8 | 0.8808 | 0.9569 | 0.9569 | smaller over larger | transistors |
-| VG past the crossing comparator's trip point where the kick ends, both directions, normal and test mode | >= 20 | 230.5 | 391.7 | 497.5 | mV | transistors |
-| forward against backward trigger error, 10 uA and test cases, mismatch samples | >= 0.8 | 0.7766 |  | 0.9844 | smaller over larger | transistors |
-| VG past the crossing comparator's trip point where the kick ends, 10 uA and test cases, mismatch samples | >= 20 | 381 |  | 413.9 | mV | transistors |
-| time after which SENS_P stays within 10 mV of VREF after power-up, 1 ms about each crossing left out | <= 10 | 0.2116 | 0.2552 | 0.301 | ms | transistors |
+| forward against backward trigger error, worst of the 100 nA, 10 uA and test cases | >= 0.8 | 0.8802 | 0.9568 | 0.9568 | smaller over larger | transistors |
+| VG past the crossing comparator's trip point where the kick ends, both directions, normal and test mode | >= 20 | 230.7 | 391.7 | 497.5 | mV | transistors |
+| forward against backward trigger error, 10 uA and test cases, mismatch samples | >= 0.8 | 0.7767 |  | 0.9845 | smaller over larger | transistors |
+| VG past the crossing comparator's trip point where the kick ends, 10 uA and test cases, mismatch samples | >= 20 | 381 |  | 414 | mV | transistors |
+| time after which SENS_P stays within 10 mV of VREF after power-up, 1 ms about each crossing left out | <= 10 | 0.211 | 0.2565 | 0.3009 | ms | transistors |
 | second ramp turn after power-up, at least a tenth of the 110 ms run before its end | <= 99 | 55.99 | 70.34 | 93.86 | ms | transistors |
-| unquantised gap error, 100 nA wire | >= -2.5, <= 2.5 | -3.531 | -0.01602 | 1.497 | mV | transistors |
-| unquantised gap error, 1 uA wire | >= -2.5, <= 2.5 | -2.217 | 1.426 | 2.366 | mV | transistors |
-| unquantised gap error, 10 uA wire | >= -2.5, <= 2.5 | -6.869 | -5.067 | 1.788 | mV | transistors |
+| unquantised gap error, 100 nA wire | >= -2.5, <= 2.5 | -3.531 | -0.0319 | 1.493 | mV | transistors |
+| unquantised gap error, 1 uA wire | >= -2.5, <= 2.5 | -2.224 | 1.425 | 2.366 | mV | transistors |
+| unquantised gap error, 10 uA wire | >= -2.5, <= 2.5 | -6.888 | -5.092 | 1.625 | mV | transistors |
 
 ## Readout logic
 
@@ -207,7 +207,10 @@ hold core at that wire and sweep rate. The model agrees with the transistor chan
 1.2 mV at tt, ss_cold and ff_hot on the 100 nA wire (row model_agreement, run of commit 95a4451).
 Each curve shows the unquantised gap error of a 600 mV wire and the worst code over the 32
 ways of rounding the five edge counts. They were made by `make model-sweep`, recorded in
-`doc/model_sweep_runs.txt`, and plotted by `make plots` (`scripts/plot_datasheet.py`).
+`doc/model_sweep_runs.txt`, and plotted by `make plots` (`scripts/plot_datasheet.py`). That
+record and the ramp period below were made with the earlier kick, the 50 pF ramp capacitor and
+the undrawn fault comparators (commit 5542ed8 and before), and were not run again with the
+present channel, so take them as the earlier channel's curves.
 
 ![Gap error against the wire's peak current](gap_vs_peak.png)
 
