@@ -299,3 +299,9 @@ calculations on the plan).
      - serious
      - The array is not built yet.
      - Listed in ``signoff/pending`` with the array.
+   * - D2
+     - Without capacitance on SENS_P and SENS_N, the 10 uA wire's rising half misses 0.1 %
+       of span.
+     - minor
+     - The datasheet names the 0.5 pF pads of every channel bench.
+     - Rows ramp_up_linearity and ramp_down_linearity.

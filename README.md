@@ -46,7 +46,9 @@ Every figure below comes from one clean-clone run of `.ci/run` (commit 09b8544, 
 no other simulation on the machine), whose `signoff run signoff/channel.toml` simulated the
 hold core, the fault comparators and the crossing kick extracted from their layouts and every
 other block as its schematic, at tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives high) and
-ff_hot (ff, 5.5 V, 70 C, passives low). Worst is the value farthest from the limit, with the
+ff_hot (ff, 5.5 V, 70 C, passives low). Its channel benches drive VREF, VLO and VHI through
+1 kOhm, feed IBIAS from 10 GOhm, and load SENS_P and SENS_N with their 0.5 pF pads to ground
+and each output with 20 fF. Worst is the value farthest from the limit, with the
 corner, sample or point where it was read, and least and greatest span all corners, samples
 and points. Every gap figure is the worst code over the 32 ways of rounding the five edge
 counts, except the unquantised rows. The Status column is signoff's own wording, which says

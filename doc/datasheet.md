@@ -58,7 +58,9 @@ a 1 MOhm resistor replaces the wire and the ramp runs four times faster.
 | test_l | output | VDDL logic | test mode, as seen by the logic |
 
 Drive vref, vlo and vhi from a reference of 1 kOhm or less. The benches drive them through
-1 kOhm and feed IBIAS from a source of 10 GOhm.
+1 kOhm and feed IBIAS from a source of 10 GOhm. Each of SENS_P and SENS_N carries 0.5 pF to
+ground (its pad), as in every channel bench. With no capacitance there, the kick moves SENS_N
+further, and the rising half with the 10 uA wire misses the linearity limit of 0.1 % of span.
 
 ## Operating conditions
 
@@ -70,6 +72,7 @@ Drive vref, vlo and vhi from a reference of 1 kOhm or less. The benches drive th
 | IBIAS | | 1 | | uA |
 | Wire peak current | 0.1 | | 10 | uA |
 | Wire capacitance | | 5 | | pF |
+| Capacitance from SENS_P and from SENS_N to ground | | 0.5 | | pF |
 | Logic clock | | 102.4 | | kHz |
 
 The sign-off corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives high) and ff_hot
@@ -80,7 +83,9 @@ The sign-off corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives hig
 Every figure below comes from one clean-clone run of `.ci/run` (commit 09b8544), whose
 `signoff run signoff/channel.toml` simulated the hold core, the fault comparators and the
 crossing kick extracted from their layouts and every other block as its schematic at tt,
-ss_cold and ff_hot. Min and max span the corners and, where a row says so, the mismatch
+ss_cold and ff_hot. Its channel benches drive VREF, VLO and VHI through 1 kOhm, feed IBIAS
+from 10 GOhm, and load SENS_P and SENS_N with their 0.5 pF pads to ground and each output with
+20 fF. Min and max span the corners and, where a row says so, the mismatch
 samples at tt. Typ is the tt value where the row has one. Transistors means the channel or its
 blocks in ngspice. Model means the channel model of `readout/model.py`, with its parameters
 from block simulations at the same corner. Every gap error is the worst code over the 32 ways
