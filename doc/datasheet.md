@@ -83,10 +83,9 @@ The sign-off corners are tt (5.0 V, 27 C), ss_cold (ss, 4.5 V, 0 C, passives hig
 Every figure below comes from one clean-clone run of `.ci/run` (commit 09b8544), whose
 `signoff run signoff/channel.toml` simulated the hold core, the fault comparators and the
 crossing kick extracted from their layouts and every other block as its schematic at tt,
-ss_cold and ff_hot. Its channel benches drive VREF, VLO and VHI through 1 kOhm, feed IBIAS
-from 10 GOhm, and load SENS_P and SENS_N with their 0.5 pF pads to ground and each output with
-20 fF. Min and max span the corners and, where a row says so, the mismatch
-samples at tt. Typ is the tt value where the row has one. Transistors means the channel or its
+ss_cold and ff_hot. Its channel benches drive the inputs as the Pins section says, with the
+0.5 pF pads on SENS_P and SENS_N, and load each output with 20 fF. Min and max span the
+corners and, where a row says so, the mismatch samples at tt. Typ is the tt value where the row has one. Transistors means the channel or its
 blocks in ngspice. Model means the channel model of `readout/model.py`, with its parameters
 from block simulations at the same corner. Every gap error is the worst code over the 32 ways
 of rounding the five edge counts. The table was made by `python3 scripts/results_table.py
