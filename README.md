@@ -127,35 +127,39 @@ three planted layout faults caught.
 
 ### Run time
 
-That run took 28.2 minutes of wall time and 178.1 CPU-minutes (176.0 user, 2.1 system) on 8
-cores. That is over the 120 CPU-minutes that a 2-core machine allows and over the 25 minutes
-of wall time, which is listed in `signoff/pending`. The run of commit 6cb6238 before it, on
-the same machine and with the same benches but for the kick's via positions, took 25.2 minutes
-and 156.4 CPU-minutes, so the run-to-run spread is about 15 %. Each bench's minutes below are
-the summed run times of its run folders (every ngspice run is one thread), from the folders'
-file times, made by `python3 scripts/bench_times.py build/signoff/channel/spec` on that run.
-Runs that shared the machine's 8 cores with more than 7 others would read longer than their
-CPU time, so take them as an upper bound. The fault checks add about 6 minutes of wall time,
-and `signoff/core.toml` about one.
+The latest clean-clone run of `.ci/run` (commit b220bd9, which changed documents only; empty
+HOME, CI=true, an environment of PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE alone, no other
+simulation on the machine) took 26.0 minutes of wall time and 157.1 CPU-minutes (155.1 user,
+2.1 system) on 8 cores, and its values gave the same datasheet results table
+(`scripts/results_table.py`) as the run of 09b8544. That is over the 120 CPU-minutes that a
+2-core machine allows and over the 25 minutes of wall time, which is listed in
+`signoff/pending`. The run of 09b8544 took 28.2 minutes and 178.1 CPU-minutes, and
+that of 6cb6238, with the same benches but for the kick's via positions, 25.2 minutes and
+156.4 CPU-minutes, so the run-to-run spread is about 15 %. Each bench's minutes below are the
+summed run times of its run folders (every ngspice run is one thread), from the folders' file
+times, made by `python3 scripts/bench_times.py build/signoff/channel/spec` on the run of
+b220bd9. Runs that shared the machine's 8 cores with more than 7 others would read longer than
+their CPU time, so take them as an upper bound. The fault checks add about 6 minutes of wall
+time, and `signoff/core.toml` about one.
 
 | Bench | Minutes |
 |---|---|
-| fault | 37.0 |
-| gap_100n | 27.4 |
-| core_mc | 15.5 |
-| loop_low | 13.4 |
-| startup | 12.9 |
-| core | 12.4 |
-| gap_1u | 9.3 |
-| flow | 9.3 |
-| gap_10u | 7.9 |
-| model | 7.8 |
-| loop_ac | 5.5 |
+| fault | 30.9 |
+| gap_100n | 24.8 |
+| core_mc | 14.2 |
+| core | 11.3 |
+| startup | 10.8 |
+| loop_low | 10.2 |
+| flow | 8.9 |
+| gap_1u | 7.4 |
+| gap_10u | 6.5 |
+| model | 6.4 |
+| loop_ac | 5.7 |
 | test_mode | 4.3 |
 | model_blocks | 1.4 |
 | buffer_ac | 0.1 |
 | logic | 0.1 |
-| all | 164.3 |
+| all | 142.9 |
 
 Outside CI (schematics, except the extracted core in the last run of `make corner-crossings`
 and in `make model-sweep`), `make ramp-mismatch` finds halves of 24.56 to 27.82 ms over 30
